@@ -1,0 +1,28 @@
+PYTHON ?= python3
+
+.PHONY: all setup logic sizing unit_array test signoff crossings clean
+
+all: logic
+
+setup:
+	bash tools/setup.sh
+
+logic:
+	$(MAKE) -C rtl all
+
+sizing:
+	$(PYTHON) sizing/gmid.py --out build/sizing
+	$(PYTHON) sizing/size.py --tables build/sizing | tee build/sizing/sizes.txt
+
+unit_array:
+	$(PYTHON) sizing/write_unit_array.py --out cells/unit_array.spice
+
+test: logic
+	$(PYTHON) -m pytest -q tests
+	$(MAKE) -s -C rtl bench
+
+signoff: logic
+	signoff run signoff/jundac.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,72 @@
+jundac power at full scale, clock running
+.include cells/jundac.spice
+.include benches/frontend.spice
+
+* supplies and reference
+vavdd AVDD 0 {vdd}
+vdvdd DVDD 0 {dvdd}
+iref IREF 0 31.37u
+
+.param clkperiod=20n clkhigh=10n clkdelay=0 rstrelease=50n
+
+vcode CODE 0 pwl(
++ 0 255)
+* code word, split into bits with real edges: 200 ohm and 500 fF a pin
+.func bit(x,n) {floor((x+0.5)/pow(2,n)) - 2*floor((x+0.5)/pow(2,n+1))}
+bd0 DS0 0 v = bit(v(CODE),0)*dvdd
+rd0 DS0 D0 200
+cd0 D0 0 500f
+bd1 DS1 0 v = bit(v(CODE),1)*dvdd
+rd1 DS1 D1 200
+cd1 D1 0 500f
+bd2 DS2 0 v = bit(v(CODE),2)*dvdd
+rd2 DS2 D2 200
+cd2 D2 0 500f
+bd3 DS3 0 v = bit(v(CODE),3)*dvdd
+rd3 DS3 D3 200
+cd3 D3 0 500f
+bd4 DS4 0 v = bit(v(CODE),4)*dvdd
+rd4 DS4 D4 200
+cd4 D4 0 500f
+bd5 DS5 0 v = bit(v(CODE),5)*dvdd
+rd5 DS5 D5 200
+cd5 D5 0 500f
+bd6 DS6 0 v = bit(v(CODE),6)*dvdd
+rd6 DS6 D6 200
+cd6 D6 0 500f
+bd7 DS7 0 v = bit(v(CODE),7)*dvdd
+rd7 DS7 D7 200
+cd7 D7 0 500f
+
+* clock and reset, same source impedance
+vclk CLKS 0 pulse(0 {dvdd} {clkdelay} 0.2n 0.2n {clkhigh} {clkperiod})
+rclk CLKS CLK 200
+cclk CLK 0 500f
+vrst RSTS 0 pwl(0 0 {rstrelease} 0 {rstrelease+0.2n} {dvdd})
+rrst RSTS RST_N 200
+crst RST_N 0 500f
+
+xlogic D0 D1 D2 D3 D4 D5 D6 D7 CLK RST_N SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 DVDD 0 frontend
+xdut AVDD 0 DVDD 0 IREF PAD SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 jundac
+
+* load, 1 kohm in parallel with 10 pF
+vload PAD LOAD 0
+rload LOAD 0 1k
+cload PAD 0 10p
+
+.control
+set num_threads=1
+save i(vavdd) i(vdvdd) v(avdd) v(dvdd)
+tran 0.1n 600n 0 0.5n
+meas tran iavdd avg i(vavdd) from=400n to=600n
+meas tran idvdd avg i(vdvdd) from=400n to=600n
+meas tran avdd_v avg v(avdd) from=400n to=600n
+meas tran dvdd_v avg v(dvdd) from=400n to=600n
+let avdd = -iavdd*avdd_v*1e3
+let dvdd = -idvdd*dvdd_v*1e3
+let total = avdd + dvdd
+echo "avdd_mw = $&avdd"
+echo "dvdd_mw = $&dvdd"
+echo "total_mw = $&total"
+.endc
+.end

@@ -1,0 +1,97 @@
+import numpy
+
+from .errors import MeasurementError
+from .waveform import check_time, first_crossing, value_at
+
+TESTER_FARADS = 100e-12
+TESTER_OHMS = 1500.0
+SENSES = ("max", "min", "abs")
+
+
+def peak(time, values, sense="max"):
+    time = check_time(time)
+    values = numpy.asarray(values, dtype=float)
+    if values.shape != time.shape:
+        raise MeasurementError("time and values differ in length")
+    if sense == "max":
+        index = numpy.argmax(values)
+    elif sense == "min":
+        index = numpy.argmin(values)
+    elif sense == "abs":
+        index = numpy.argmax(numpy.abs(values))
+    else:
+        raise MeasurementError(f"unknown sense '{sense}', expected one of {', '.join(SENSES)}")
+    return float(values[index]), float(time[index])
+
+
+def integral(time, values):
+    return float(numpy.sum(numpy.diff(time) * (values[1:] + values[:-1]) / 2))
+
+
+def tester(time, ishort, itester, kv):
+    time = check_time(time)
+    if not kv > 0:
+        raise MeasurementError(f"stated voltage {kv} kV is not positive")
+    volts = kv * 1e3
+
+    # refuse a record that cannot hold a zap of the stated voltage before measuring it
+    top, top_time = peak(time, ishort)
+    expected = volts / TESTER_OHMS
+    if not top > 0:
+        raise MeasurementError("ishort holds no discharge, the relay never closed")
+    if not expected / 2 <= top <= 2 * expected:
+        raise MeasurementError(
+            f"ishort peaks at {top:.4g} A, not within a factor of 2 of {expected:.4g} A "
+            f"(V/1.5 kOhm), so the record does not hold a {kv:g} kV discharge")
+    if abs(ishort[-1]) > 0.01 * top:
+        raise MeasurementError(
+            f"the record ends at {time[-1] * 1e6:.4g} us with ishort still at "
+            f"{100 * ishort[-1] / top:.3g} % of its peak")
+    charge_ratio = integral(time, itester) / (TESTER_FARADS * volts)
+    if charge_ratio < 0.5:
+        raise MeasurementError(f"itester delivers {100 * charge_ratio:.3g} % of 100 pF x {kv:g} kV into PAD")
+
+    try:
+        start = first_crossing(time, ishort, 0.01 * top, time[0])
+    except MeasurementError:
+        raise MeasurementError("ishort is above 1 % of its peak when the record starts") from None
+    rise = first_crossing(time, ishort, 0.9 * top, start) - first_crossing(time, ishort, 0.1 * top, start)
+    decay = first_crossing(time, ishort, 0.368 * top, top_time, rising=False) - top_time
+
+    return start, {
+        "tester_a_per_kv": top / kv,
+        "tester_rise_ns": rise * 1e9,
+        "tester_decay_ns": decay * 1e9,
+        "charge_ratio": charge_ratio,
+        "record_us": (time[-1] - start) * 1e6,
+    }
+
+
+def clamp_catch(time, iclamp, itester, start):
+    time = check_time(time)
+    shortfall = numpy.asarray(iclamp) - numpy.asarray(itester)
+    if value_at(time, shortfall, start) >= 0:
+        return 0.0
+    try:
+        return first_crossing(time, shortfall, 0.0, start) - start
+    except MeasurementError:
+        raise MeasurementError("iclamp never reaches itester") from None
+
+
+def hbm_figures(time, avdd, pad, core, itester, irs, iclamp, ishort, kv):
+    time = check_time(time)
+    start, figures = tester(time, ishort, itester, kv)
+
+    avdd_top, avdd_top_time = peak(time, avdd)
+    figures = {
+        "avdd_peak_v": avdd_top,
+        "avdd_peak_ns": (avdd_top_time - start) * 1e9,
+        "avdd_0p5ns_v": value_at(time, avdd, start + 0.5e-9),
+        "avdd_1ns_v": value_at(time, avdd, start + 1e-9),
+        "pad_peak_v": peak(time, pad)[0],
+        "core_peak_v": peak(time, core)[0],
+        "pad_avdd_peak_v": peak(time, numpy.asarray(pad) - numpy.asarray(avdd))[0],
+        "irs_peak_ma": peak(time, irs, "abs")[0] * 1e3,
+        **figures,
+    }
+    return start, figures

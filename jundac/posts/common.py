@@ -1,0 +1,45 @@
+import math
+import os
+import sys
+from pathlib import Path
+
+from ..errors import MeasurementError
+from ..raw import read_raw
+
+
+def environment(name):
+    value = os.environ.get(name, "").strip()
+    if not value:
+        raise MeasurementError(f"environment variable {name} is not set")
+    return value
+
+
+def run_plot(filename):
+    return read_raw(Path(environment("SIGNOFF_DIR")) / filename)
+
+
+def number_list(text):
+    try:
+        return [float(item) for item in text.split(",") if item.strip()]
+    except ValueError:
+        raise MeasurementError(f"'{text}' is not a comma-separated list of numbers") from None
+
+
+def report(program, measure):
+    try:
+        figures, problems = measure()
+    except MeasurementError as error:
+        print(f"{program}: {error}", file=sys.stderr)
+        return 1
+
+    problems = list(problems)
+    for name, value in figures.items():
+        if isinstance(value, int):
+            print(f"{name} = {value}")
+        elif math.isfinite(value):
+            print(f"{name} = {value:.6g}")
+        else:
+            problems.append(f"{name} is {value}")
+    for problem in problems:
+        print(f"{program}: {problem}", file=sys.stderr)
+    return 1 if problems else 0
