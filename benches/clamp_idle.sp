@@ -11,7 +11,11 @@ save i(vsupply)
 tran 50n 200u
 meas tran idle_avg avg i(vsupply) from=150u to=200u
 let current_ua = abs(idle_avg) * 1e6
-echo "current_ua = $&current_ua"
+
+* print nothing unless the transient reached its end
+if time[length(time) - 1] ge 199.9u
+  echo "current_ua = $&current_ua"
+end
 .endc
 
 .end

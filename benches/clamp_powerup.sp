@@ -9,10 +9,14 @@ xclamp avdd 0 esd_clamp
 set num_threads=1
 save i(vsupply)
 tran 20n 150u
-meas tran ramp_max max i(vsupply) from=0 to=150u
-meas tran ramp_min min i(vsupply) from=0 to=150u
-let peak_ua = max(abs(ramp_max), abs(ramp_min)) * 1e6
-echo "peak_ua = $&peak_ua"
+let supply_current = abs(i(vsupply))
+meas tran ramp_peak max supply_current from=0 to=150u
+let peak_ua = ramp_peak * 1e6
+
+* print nothing unless the transient reached its end
+if time[length(time) - 1] ge 149.9u
+  echo "peak_ua = $&peak_ua"
+end
 .endc
 
 .end

@@ -9,40 +9,63 @@ iref IREF 0 31.37u
 
 .param clkperiod=200n clkhigh=100.0n clkdelay=0n rstrelease=50n
 
-vcode CODE 0 pwl(
-+ 0 0 99.5n 0 100n 0 299.5n 0 300n 1 499.5n 1
-+ 500n 2 699.5n 2 700n 3 899.5n 3 900n 4 1099.5n 4
-+ 1100n 7 1299.5n 7 1300n 8 1499.5n 8 1500n 15 1699.5n 15
-+ 1700n 16 1899.5n 16 1900n 31 2099.5n 31 2100n 32 2299.5n 32
-+ 2300n 63 2499.5n 63 2500n 64 2699.5n 64 2700n 95 2899.5n 95
-+ 2900n 96 3099.5n 96 3100n 127 3299.5n 127 3300n 128 3499.5n 128
-+ 3500n 159 3699.5n 159 3700n 160 3899.5n 160 3900n 191 4099.5n 191
-+ 4100n 192 4299.5n 192 4300n 223 4499.5n 223 4500n 224 4699.5n 224
-+ 4700n 254 4899.5n 254 4900n 255)
-* code word, split into bits with real edges: 200 ohm and 500 fF a pin
-.func bit(x,n) {floor((x+0.5)/pow(2,n)) - 2*floor((x+0.5)/pow(2,n+1))}
-bd0 DS0 0 v = bit(v(CODE),0)*dvdd
+* code word, one PWL a bit through 200 ohm and 500 fF
+* written by: python3 benches/stimulus.py 0:0 100:0 300:1 500:2 700:3 900:4 1100:7 1300:8 1500:15 1700:16 1900:31 2100:32 2300:63 2500:64 2700:95 2900:96 3100:127 3300:128 3500:159 3700:160 3900:191 4100:192 4300:223 4500:224 4700:254 4900:255
+vd0 DS0 0 pwl(0 {0*dvdd} 300n {0*dvdd} 300.2n {1*dvdd} 500n {1*dvdd} 500.2n {0*dvdd} 700n {0*dvdd}
++ 700.2n {1*dvdd} 900n {1*dvdd} 900.2n {0*dvdd} 1100n {0*dvdd} 1100.2n {1*dvdd} 1300n {1*dvdd}
++ 1300.2n {0*dvdd} 1500n {0*dvdd} 1500.2n {1*dvdd} 1700n {1*dvdd} 1700.2n {0*dvdd} 1900n {0*dvdd}
++ 1900.2n {1*dvdd} 2100n {1*dvdd} 2100.2n {0*dvdd} 2300n {0*dvdd} 2300.2n {1*dvdd} 2500n {1*dvdd}
++ 2500.2n {0*dvdd} 2700n {0*dvdd} 2700.2n {1*dvdd} 2900n {1*dvdd} 2900.2n {0*dvdd} 3100n {0*dvdd}
++ 3100.2n {1*dvdd} 3300n {1*dvdd} 3300.2n {0*dvdd} 3500n {0*dvdd} 3500.2n {1*dvdd} 3700n {1*dvdd}
++ 3700.2n {0*dvdd} 3900n {0*dvdd} 3900.2n {1*dvdd} 4100n {1*dvdd} 4100.2n {0*dvdd} 4300n {0*dvdd}
++ 4300.2n {1*dvdd} 4500n {1*dvdd} 4500.2n {0*dvdd} 4900n {0*dvdd} 4900.2n {1*dvdd})
 rd0 DS0 D0 200
 cd0 D0 0 500f
-bd1 DS1 0 v = bit(v(CODE),1)*dvdd
+vd1 DS1 0 pwl(0 {0*dvdd} 500n {0*dvdd} 500.2n {1*dvdd} 900n {1*dvdd} 900.2n {0*dvdd} 1100n {0*dvdd}
++ 1100.2n {1*dvdd} 1300n {1*dvdd} 1300.2n {0*dvdd} 1500n {0*dvdd} 1500.2n {1*dvdd} 1700n {1*dvdd}
++ 1700.2n {0*dvdd} 1900n {0*dvdd} 1900.2n {1*dvdd} 2100n {1*dvdd} 2100.2n {0*dvdd} 2300n {0*dvdd}
++ 2300.2n {1*dvdd} 2500n {1*dvdd} 2500.2n {0*dvdd} 2700n {0*dvdd} 2700.2n {1*dvdd} 2900n {1*dvdd}
++ 2900.2n {0*dvdd} 3100n {0*dvdd} 3100.2n {1*dvdd} 3300n {1*dvdd} 3300.2n {0*dvdd} 3500n {0*dvdd}
++ 3500.2n {1*dvdd} 3700n {1*dvdd} 3700.2n {0*dvdd} 3900n {0*dvdd} 3900.2n {1*dvdd} 4100n {1*dvdd}
++ 4100.2n {0*dvdd} 4300n {0*dvdd} 4300.2n {1*dvdd} 4500n {1*dvdd} 4500.2n {0*dvdd} 4700n {0*dvdd}
++ 4700.2n {1*dvdd})
 rd1 DS1 D1 200
 cd1 D1 0 500f
-bd2 DS2 0 v = bit(v(CODE),2)*dvdd
+vd2 DS2 0 pwl(0 {0*dvdd} 900n {0*dvdd} 900.2n {1*dvdd} 1300n {1*dvdd} 1300.2n {0*dvdd} 1500n {0*dvdd}
++ 1500.2n {1*dvdd} 1700n {1*dvdd} 1700.2n {0*dvdd} 1900n {0*dvdd} 1900.2n {1*dvdd} 2100n {1*dvdd}
++ 2100.2n {0*dvdd} 2300n {0*dvdd} 2300.2n {1*dvdd} 2500n {1*dvdd} 2500.2n {0*dvdd} 2700n {0*dvdd}
++ 2700.2n {1*dvdd} 2900n {1*dvdd} 2900.2n {0*dvdd} 3100n {0*dvdd} 3100.2n {1*dvdd} 3300n {1*dvdd}
++ 3300.2n {0*dvdd} 3500n {0*dvdd} 3500.2n {1*dvdd} 3700n {1*dvdd} 3700.2n {0*dvdd} 3900n {0*dvdd}
++ 3900.2n {1*dvdd} 4100n {1*dvdd} 4100.2n {0*dvdd} 4300n {0*dvdd} 4300.2n {1*dvdd} 4500n {1*dvdd}
++ 4500.2n {0*dvdd} 4700n {0*dvdd} 4700.2n {1*dvdd})
 rd2 DS2 D2 200
 cd2 D2 0 500f
-bd3 DS3 0 v = bit(v(CODE),3)*dvdd
+vd3 DS3 0 pwl(0 {0*dvdd} 1300n {0*dvdd} 1300.2n {1*dvdd} 1700n {1*dvdd} 1700.2n {0*dvdd} 1900n {0*dvdd}
++ 1900.2n {1*dvdd} 2100n {1*dvdd} 2100.2n {0*dvdd} 2300n {0*dvdd} 2300.2n {1*dvdd} 2500n {1*dvdd}
++ 2500.2n {0*dvdd} 2700n {0*dvdd} 2700.2n {1*dvdd} 2900n {1*dvdd} 2900.2n {0*dvdd} 3100n {0*dvdd}
++ 3100.2n {1*dvdd} 3300n {1*dvdd} 3300.2n {0*dvdd} 3500n {0*dvdd} 3500.2n {1*dvdd} 3700n {1*dvdd}
++ 3700.2n {0*dvdd} 3900n {0*dvdd} 3900.2n {1*dvdd} 4100n {1*dvdd} 4100.2n {0*dvdd} 4300n {0*dvdd}
++ 4300.2n {1*dvdd} 4500n {1*dvdd} 4500.2n {0*dvdd} 4700n {0*dvdd} 4700.2n {1*dvdd})
 rd3 DS3 D3 200
 cd3 D3 0 500f
-bd4 DS4 0 v = bit(v(CODE),4)*dvdd
+vd4 DS4 0 pwl(0 {0*dvdd} 1700n {0*dvdd} 1700.2n {1*dvdd} 2100n {1*dvdd} 2100.2n {0*dvdd} 2300n {0*dvdd}
++ 2300.2n {1*dvdd} 2500n {1*dvdd} 2500.2n {0*dvdd} 2700n {0*dvdd} 2700.2n {1*dvdd} 2900n {1*dvdd}
++ 2900.2n {0*dvdd} 3100n {0*dvdd} 3100.2n {1*dvdd} 3300n {1*dvdd} 3300.2n {0*dvdd} 3500n {0*dvdd}
++ 3500.2n {1*dvdd} 3700n {1*dvdd} 3700.2n {0*dvdd} 3900n {0*dvdd} 3900.2n {1*dvdd} 4100n {1*dvdd}
++ 4100.2n {0*dvdd} 4300n {0*dvdd} 4300.2n {1*dvdd} 4500n {1*dvdd} 4500.2n {0*dvdd} 4700n {0*dvdd}
++ 4700.2n {1*dvdd})
 rd4 DS4 D4 200
 cd4 D4 0 500f
-bd5 DS5 0 v = bit(v(CODE),5)*dvdd
+vd5 DS5 0 pwl(0 {0*dvdd} 2100n {0*dvdd} 2100.2n {1*dvdd} 2500n {1*dvdd} 2500.2n {0*dvdd} 2900n {0*dvdd}
++ 2900.2n {1*dvdd} 3300n {1*dvdd} 3300.2n {0*dvdd} 3700n {0*dvdd} 3700.2n {1*dvdd} 4100n {1*dvdd}
++ 4100.2n {0*dvdd} 4500n {0*dvdd} 4500.2n {1*dvdd})
 rd5 DS5 D5 200
 cd5 D5 0 500f
-bd6 DS6 0 v = bit(v(CODE),6)*dvdd
+vd6 DS6 0 pwl(0 {0*dvdd} 2500n {0*dvdd} 2500.2n {1*dvdd} 3300n {1*dvdd} 3300.2n {0*dvdd} 4100n {0*dvdd}
++ 4100.2n {1*dvdd})
 rd6 DS6 D6 200
 cd6 D6 0 500f
-bd7 DS7 0 v = bit(v(CODE),7)*dvdd
+vd7 DS7 0 pwl(0 {0*dvdd} 3300n {0*dvdd} 3300.2n {1*dvdd})
 rd7 DS7 D7 200
 cd7 D7 0 500f
 
@@ -65,7 +88,7 @@ cload PAD 0 10p
 .control
 set num_threads=1
 save i(vload)
-tran 0.2n 5200n 0 1n
+tran 1n 5200n
 let ipad = i(vload)
 write function.raw ipad
 .endc

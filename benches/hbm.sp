@@ -23,8 +23,9 @@ rsel11 sel11 0 100meg
 vrelay relay_control 0 pwl(0 0 0.2n 1)
 .model relay aswitch(cntl_off=0 cntl_on=1 r_off=1e12 r_on=0.2 log=TRUE)
 
-* Strays of 1.4 pF across the resistor and 7 uH put the tester near the middle
-* of the JS-001 window: 0.67 A/kV, 5.8 ns rise and 142 ns decay into a short.
+* The 1.4 pF across the resistor and the 7 uH put the tester near the middle
+* of the JS-001 window, at 0.67 A/kV with a 5.8 ns rise and a 142 ns decay
+* into a short.
 
 * tester on the pad
 ctester tester_charge 0 100p ic={hbm_kv*1000}

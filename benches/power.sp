@@ -9,32 +9,30 @@ iref IREF 0 31.37u
 
 .param clkperiod=20n clkhigh=10n clkdelay=0 rstrelease=50n
 
-vcode CODE 0 pwl(
-+ 0 255)
-* code word, split into bits with real edges: 200 ohm and 500 fF a pin
-.func bit(x,n) {floor((x+0.5)/pow(2,n)) - 2*floor((x+0.5)/pow(2,n+1))}
-bd0 DS0 0 v = bit(v(CODE),0)*dvdd
+* code word, one PWL a bit through 200 ohm and 500 fF
+* written by: python3 benches/stimulus.py 0:255
+vd0 DS0 0 pwl(0 {1*dvdd})
 rd0 DS0 D0 200
 cd0 D0 0 500f
-bd1 DS1 0 v = bit(v(CODE),1)*dvdd
+vd1 DS1 0 pwl(0 {1*dvdd})
 rd1 DS1 D1 200
 cd1 D1 0 500f
-bd2 DS2 0 v = bit(v(CODE),2)*dvdd
+vd2 DS2 0 pwl(0 {1*dvdd})
 rd2 DS2 D2 200
 cd2 D2 0 500f
-bd3 DS3 0 v = bit(v(CODE),3)*dvdd
+vd3 DS3 0 pwl(0 {1*dvdd})
 rd3 DS3 D3 200
 cd3 D3 0 500f
-bd4 DS4 0 v = bit(v(CODE),4)*dvdd
+vd4 DS4 0 pwl(0 {1*dvdd})
 rd4 DS4 D4 200
 cd4 D4 0 500f
-bd5 DS5 0 v = bit(v(CODE),5)*dvdd
+vd5 DS5 0 pwl(0 {1*dvdd})
 rd5 DS5 D5 200
 cd5 D5 0 500f
-bd6 DS6 0 v = bit(v(CODE),6)*dvdd
+vd6 DS6 0 pwl(0 {1*dvdd})
 rd6 DS6 D6 200
 cd6 D6 0 500f
-bd7 DS7 0 v = bit(v(CODE),7)*dvdd
+vd7 DS7 0 pwl(0 {1*dvdd})
 rd7 DS7 D7 200
 cd7 D7 0 500f
 
@@ -57,7 +55,7 @@ cload PAD 0 10p
 .control
 set num_threads=1
 save i(vavdd) i(vdvdd) v(avdd) v(dvdd)
-tran 0.1n 600n 0 0.5n
+tran 0.5n 600n
 meas tran iavdd avg i(vavdd) from=400n to=600n
 meas tran idvdd avg i(vdvdd) from=400n to=600n
 meas tran avdd_v avg v(avdd) from=400n to=600n

@@ -1,0 +1,26 @@
+Linearity sweep spends its time in gmin stepping
+================================================
+
+Symptom
+   The first linearity deck swept the code from 0 to 255 in natural order, one
+   DC point a code. At tt it needed 36,844 Newton iterations (144 a code) and
+   147 s, five times the bench budget.
+
+Cause
+   A step such as 7 to 8 or 31 to 32 flips several level shifter latches at
+   once. Newton from the old solution does not converge on a multi-latch jump,
+   and ngspice falls back to dynamic gmin stepping, about 300 iterations each
+   time. A single flip converges in about 18 iterations. Replacing the
+   shifters by ideal switches made it worse (29 gmin passes in 41 points), so
+   the group node that briefly has no path to CORE or AVSS is part of it.
+
+Fix
+   The deck walks the codes so that every step flips exactly one switch line
+   (a reflected Gray code on the five binary lines inside each group of 32,
+   and one thermometer line between groups), and the post script sorts the
+   points by code. KLU is used for the sweep. The run fell to 92 s at tt.
+
+Open
+   92 s is still three times the 30 s budget of one linearity run. Larger
+   groups still trigger gmin stepping (31 passes a sweep). The miss is listed
+   in signoff/pending.
