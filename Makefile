@@ -2,7 +2,7 @@ PYTHON ?= python3
 
 .PHONY: all setup logic sizing unit_array test signoff crossings clean
 
-all: logic
+all: logic sizing
 
 setup:
 	bash tools/setup.sh
@@ -11,6 +11,7 @@ logic:
 	$(MAKE) -C rtl all
 
 sizing:
+	mkdir -p build/sizing
 	$(PYTHON) sizing/gmid.py --out build/sizing
 	$(PYTHON) sizing/size.py --tables build/sizing | tee build/sizing/sizes.txt
 

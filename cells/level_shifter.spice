@@ -11,9 +11,15 @@ xn2 B INB AVSS AVSS sg13_hv_nmos w=8u l=0.45u ad=2.72p as=2.72p pd=16.68u ps=16.
 * long and narrow, so the pull-downs win
 xp1 A B AVDD AVDD sg13_hv_pmos w=0.5u l=1u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xp2 B A AVDD AVDD sg13_hv_pmos w=0.5u l=1u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-* keeper on B only: with DVDD at 0 both pull-downs are off, and this makes the latch
-* come up with B low, which steers every group to AVSS
-xk B A AVSS AVSS sg13_hv_nmos w=0.3u l=2u ad=0.1p as=0.1p pd=1.28u ps=1.28u
+
+* DVDD-absent hold
+* With DVDD at 0 both pull-downs are off and the latch would keep whatever
+* state it came up in. NOFF rises to AVDD when DVDD is missing and pulls B low,
+* which steers the group to AVSS. With DVDD up, the 40 um pull-up costs about
+* 1 uA and NOFF sits near AVSS.
+xpoff NOFF AVSS AVDD AVDD sg13_hv_pmos w=0.3u l=40u ad=0.1p as=0.1p pd=1.28u ps=1.28u
+xnoff NOFF DVDD AVSS AVSS sg13_hv_nmos w=2u l=0.45u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xhold B NOFF AVSS AVSS sg13_hv_nmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * switch drivers, strong pull-down and weak pull-up, so both switch gates
 * are low during a transition and the cascode never loses its drain path
