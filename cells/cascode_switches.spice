@@ -2,7 +2,7 @@
 
 * group 0, 32 units
 xc0 C0 VBC S0 AVDD sg13_hv_pmos w=4.5u l=0.5u m=32 ad=1.53p as=1.53p pd=9.68u ps=9.68u  $ gm/ID 10 at tt, 4.5 um a unit
-xon0 CORE SW0 C0 AVDD sg13_hv_pmos w=2u l=0.4u m=32 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ triode, 2 um a unit keeps VSD near 0.1 V at ss
+xon0 CORE SW0 C0 AVDD sg13_hv_pmos w=2u l=0.4u m=32 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ triode with the gate at AVSS, 2 um a unit
 xoff0 AVSS SWB0 C0 AVDD sg13_hv_pmos w=2u l=0.4u m=32 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xw0 C0 AVSS cparasitic c=26f
 

@@ -5,7 +5,7 @@ xpi INB IN DVDD DVDD sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.6
 xni INB IN DVSS DVSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * cross-coupled stage, IN high pulls A low
-* pull-downs see only DVDD on the gate, 1.5x margin at ss, 3.6 V, DVDD 1.08 V
+* pull-downs see only DVDD on the gate: 4x the pull-up at ss, -40 C, AVDD 3.6 V, DVDD 1.08 V
 xn1 A IN AVSS AVSS sg13_hv_nmos w=8u l=0.45u ad=2.72p as=2.72p pd=16.68u ps=16.68u
 xn2 B INB AVSS AVSS sg13_hv_nmos w=8u l=0.45u ad=2.72p as=2.72p pd=16.68u ps=16.68u
 * long and narrow, so the pull-downs win

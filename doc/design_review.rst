@@ -77,7 +77,7 @@ and the locked limits. Each finding below is kept with the run that covers it.
        copy stays below IMAX at the peak.
      - ``hbm`` prints PAD - AVDD and the R_s current. A run with the copy
        count doubled changes them by less than 10 %.
-     - hbm: yes. Doubled-count run: recorded in doc/esd.rst
+     - hbm: yes. Doubled-count run: recorded in doc/esd.rst, not part of CI
    * - 7
      - Plain inverter drivers let SW and SWB cross high, so both switches of
        a pair are off and a 32-unit cascode drain collapses at the major

@@ -18,6 +18,10 @@ UNIT_LENGTH_UM = 4.7
 CASCODE_GM_ID = 10.0
 CASCODE_LENGTH_UM = 0.5
 SOURCE_MARGIN_V = 0.1
+SHIFTER_PULL_DOWN = (8.0, 0.45)
+SHIFTER_PULL_UP = (0.5, 1.0)
+DVDD_MIN = 1.08
+AVDD_MAX = 3.6
 
 
 def load(folder, device, corner):
@@ -83,6 +87,14 @@ def size(folder):
     ret_length, ret = at_gm_id(nmos_tt, 2.0, 10.0)
     lines.append(("NMOS return", bias_current / ret["id_w"], ret_length,
                   f"gm/ID 10 at tt, VGS {ret['vgs']:.2f} V"))
+    # shifter pull-down against the latch pull-up at its hardest crossing
+    nmos_ss = load(folder, "nmos", "ss")
+    _, pull_down = at_vgs(nmos_ss, SHIFTER_PULL_DOWN[1], DVDD_MIN, vds=AVDD_MAX / 2)
+    _, pull_up = at_vgs(pmos_ss, SHIFTER_PULL_UP[1], AVDD_MAX, vds=AVDD_MAX / 2)
+    margin = (pull_down["id_w"] * SHIFTER_PULL_DOWN[0]) / (pull_up["id_w"] * SHIFTER_PULL_UP[0])
+    lines.append(("shifter pull-down", SHIFTER_PULL_DOWN[0], SHIFTER_PULL_DOWN[1],
+                  f"{margin:.1f}x the {SHIFTER_PULL_UP[0]}/{SHIFTER_PULL_UP[1]} um pull-up at ss -40 C, "
+                  f"VGS {DVDD_MIN} V against VSG {AVDD_MAX} V"))
     return lines
 
 

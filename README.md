@@ -25,11 +25,47 @@ draws its own mismatch.
 ## Results
 
 Schematic figures at the typical corner (tt, AVDD 3.3 V, DVDD 1.2 V, 27 C)
-unless the row names another condition, each from
-`signoff sim signoff/jundac.toml BENCH --corner tt`. The whole sign-off run
-over all corners is made by CI, and its verdict is its last line.
+unless the row names another condition, from
+`signoff sim signoff/jundac.toml BENCH --corner tt`. CI runs the whole
+sign-off over the tt, ss and ff corners, and its verdict is its last line.
 
-RESULTS_TABLE
+| Row | Limit | Figure | Bench and condition |
+|---|---|---|---|
+| function_typical | 0.98 to 1.02 mA | 1.0001 mA | function, full-scale pad current through the logic |
+| function_corners | at most 0.5 LSB | 0.0008 LSB | function, largest distance from the endpoint line over the clocked codes |
+| dnl | within 0.5 LSB | 0.075 LSB | linearity, worst of 20 mismatch samples |
+| inl | within 0.7 LSB | 0.081 LSB | linearity, worst of 20 mismatch samples |
+| settling | at most 200 ns | 83.6 ns | settling, worse of the rising and falling full-scale steps, from the clock edge |
+| zero_code | at most 0.39 uA | 0.013 uA | leakage, code 0 after reset, 3.6 V, 85 C |
+| power | at most 8 mW | 3.49 mW | power, full scale, 50 MHz clock (AVDD 3.49 mW, DVDD 2.5 nW) |
+| hbm_2kv | below 5.0 V | 2.78 V | hbm, AVDD peak over the 3.2 us record, worse of -40 C and 85 C |
+| hbm_4kv (stretch) | below 5.0 V | 4.21 V | hbm at 4 kV, worse of -40 C and 85 C |
+| clamp_idle | below 1 uA | 0.014 uA | clamp_idle, 3.6 V, 85 C |
+| clamp_powerup | below 100 uA | 0.54 uA | clamp_powerup, 100 us ramp |
+| logic_bench | 0 | 0 failures | logic, every code and a reset in mid-sequence against a reference model |
+| logic_reset | 0 | 0 unknown outputs | logic, Icarus reset test |
+| model_inl | at most 0.15 LSB | not built | model |
+| sfdr (stretch) | at least 50 dBc | not built | spectrum |
+| flow_slack, flow_violations | 0 or better | not built | flow |
+
+Rows of the project's own, at the same corner:
+
+| Row | Limit | Figure | Bench |
+|---|---|---|---|
+| hbm_tester_current | 0.60 to 0.74 A/kV | 0.668 A/kV | hbm, tester copy into a short |
+| hbm_tester_rise | 2 to 10 ns | 5.75 ns | hbm |
+| hbm_tester_decay | 130 to 170 ns | 141.6 ns | hbm |
+| hbm_charge | at least 0.9 | 0.999 | hbm, charge into PAD over 100 pF times V |
+| hbm_record | at least 3 us | 3.2 us | hbm |
+| shifter_overlap | 0 ns | 0 ns | level_shifter, AVDD 3.6 V, -40 C and 85 C |
+| sequencing_pad | at most 0.39 uA | 0.10 uA | sequencing, AVDD ramped with DVDD at 0, then DVDD with RST_N low |
+
+The dnl, inl and settling rows name the extracted array. The array is not
+drawn yet, so these figures come from the schematic, and the open items in
+`signoff/pending` say so. The discharge figures come from compact models
+without snapback or self-heating. No block holds a feedback amplifier or a
+self-biased loop (the bias is driven from IREF), so no stability or start-up
+row applies.
 
 ## Ports
 
