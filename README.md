@@ -25,30 +25,33 @@ draws its own mismatch.
 ## Results
 
 Schematic figures at the typical corner (tt, AVDD 3.3 V, DVDD 1.2 V, 27 C)
-unless the row names another condition, from
-`signoff sim signoff/jundac.toml BENCH --corner tt`. CI runs the whole
-sign-off over the tt, ss and ff corners, and its verdict is its last line.
+unless the row names another condition. The tt column comes from
+`signoff sim signoff/jundac.toml BENCH --corner tt`, and the worst case over
+the tt, ss and ff corners from the sign-off run that CI makes
+(`signoff run signoff/jundac.toml`), with ss at 3.0 V and -40 C and ff at
+3.6 V and 85 C unless the row sets its own condition. The verdict is that
+run's last line.
 
-| Row | Limit | Figure | Bench and condition |
-|---|---|---|---|
-| function_typical | 0.98 to 1.02 mA | 1.0001 mA | function, full-scale pad current through the logic |
-| function_corners | at most 0.5 LSB | 0.0008 LSB | function, largest distance from the endpoint line over the clocked codes |
-| dnl | within 0.5 LSB | 0.075 LSB | linearity, worst of 20 mismatch samples |
-| inl | within 0.7 LSB | 0.081 LSB | linearity, worst of 20 mismatch samples |
-| settling | at most 200 ns | 83.6 ns | settling, worse of the rising and falling full-scale steps, from the clock edge |
-| zero_code | at most 0.39 uA | 0.013 uA | leakage, code 0 after reset, 3.6 V, 85 C |
-| power | at most 8 mW | 3.49 mW | power, full scale, 50 MHz clock (AVDD 3.49 mW, DVDD 2.5 nW) |
-| hbm_2kv | below 5.0 V | 2.78 V | hbm, AVDD peak over the 3.2 us record, worse of -40 C and 85 C |
-| hbm_4kv (stretch) | below 5.0 V | 4.21 V | hbm at 4 kV, worse of -40 C and 85 C |
-| clamp_idle | below 1 uA | 0.014 uA | clamp_idle, 3.6 V, 85 C |
-| clamp_powerup | below 100 uA | 0.54 uA | clamp_powerup, 100 us ramp |
-| logic_bench | 0 | 0 failures | logic, every code and a reset in mid-sequence against a reference model |
-| logic_reset | 0 | 0 unknown outputs | logic, Icarus reset test |
-| model_inl | at most 0.15 LSB | not built | model |
-| sfdr (stretch) | at least 50 dBc | not built | spectrum |
-| flow_slack, flow_violations | 0 or better | not built | flow |
+| Row | Limit | tt | Worst of tt, ss, ff | Bench and condition |
+|---|---|---|---|---|
+| function_typical | 0.98 to 1.02 mA | 1.0001 mA | (tt only) | function, full-scale pad current through the logic |
+| function_corners | at most 0.5 LSB | 0.0008 LSB | 0.0025 LSB (ff) | function, largest distance from the endpoint line over the clocked codes |
+| dnl | within 0.5 LSB | 0.075 LSB | 0.083 LSB (ss) | linearity, worst of 20 mismatch samples |
+| inl | within 0.7 LSB | 0.081 LSB | 0.089 LSB (ss) | linearity, worst of 20 mismatch samples |
+| settling | at most 200 ns | 83.6 ns | 84.3 ns (ss) | settling, worse of the rising and falling full-scale steps, from the clock edge |
+| zero_code | at most 0.39 uA | 0.013 uA | 0.060 uA (ff) | leakage, code 0 after reset, 3.6 V, 85 C |
+| power | at most 8 mW | 3.49 mW | (tt only) | power, full scale, 50 MHz clock (AVDD 3.49 mW, DVDD 2.5 nW) |
+| hbm_2kv | below 5.0 V | 2.78 V | 2.93 V (ss, 85 C) | hbm, AVDD peak over the 3.2 us record, worse of -40 C and 85 C |
+| hbm_4kv (stretch) | below 5.0 V | 4.21 V | 4.59 V (ss, 85 C) | hbm at 4 kV, worse of -40 C and 85 C |
+| clamp_idle | below 1 uA | 0.014 uA | 0.058 uA (ff) | clamp_idle, 3.6 V, 85 C |
+| clamp_powerup | below 100 uA | 0.54 uA | 0.77 uA (ss) | clamp_powerup, 100 us ramp |
+| logic_bench | 0 | 0 failures | (no corners) | logic, every code and a reset in mid-sequence against a reference model |
+| logic_reset | 0 | 0 unknown outputs | (no corners) | logic, Icarus reset test |
+| model_inl | at most 0.15 LSB | not built |  | model |
+| sfdr (stretch) | at least 50 dBc | not built |  | spectrum |
+| flow_slack, flow_violations | 0 or better | not built |  | flow |
 
-Rows of the project's own, at the same corner:
+Rows of the project's own, at tt:
 
 | Row | Limit | Figure | Bench |
 |---|---|---|---|
