@@ -20,7 +20,22 @@ Fix
    and one thermometer line between groups), and the post script sorts the
    points by code. KLU is used for the sweep. The run fell to 92 s at tt.
 
+Further attempts
+   Each was timed on the first 41 points of the sweep at tt.
+
+   1. The single-line-flip walk above, with KLU: 147 s to about 90 s for the
+      whole sweep.
+   2. Solver options ``itl2=120``, ``rshunt=1e11``, ``gmin=1e-10`` and
+      ``gminsteps=3``: none removed the gmin passes, and ``gminsteps=3``
+      traded them for more iterations.
+   3. The body of the VBP filter resistor moved from AVSS to AVDD, since its
+      internal node was named in several singular-matrix warnings: the
+      warnings moved to other nodes and the count of gmin passes stayed at
+      five.
+
 Open
-   92 s is still three times the 30 s budget of one linearity run. Larger
-   groups still trigger gmin stepping (31 passes a sweep). The miss is listed
-   in signoff/pending.
+   About 90 s a run is still three times the 30 s budget of one linearity
+   run. Every flip of a group of 8 units or more (31 in a sweep) still
+   triggers gmin stepping. The miss is listed in signoff/pending. A whole
+   sign-off run on 8 cores took 31 minutes for its spec check, most of it in
+   the 60 linearity runs.
