@@ -1,6 +1,6 @@
 PYTHON ?= python3
 
-.PHONY: all setup logic sizing unit_array test signoff crossings clean
+.PHONY: all setup logic sizing unit_array test signoff clean
 
 all: logic sizing
 

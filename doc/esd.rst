@@ -47,7 +47,8 @@ power-up. The 10 pF AVDD decoupling capacitor of the top level is part of
 the charge budget of the first nanosecond.
 
 The discharge figures come from compact models without snapback or
-self-heating.
+self-heating. The RC and trip-point figures of this section come from plain
+ngspice runs of the clamp schematic during design.
 
 Measured figures
 ----------------
@@ -99,7 +100,8 @@ decay, and delivers 99.9 % of its charge into PAD within the 3.2 us record.
 
 A copy of the DAC with every diode's copy count doubled (and the width of
 each copy halved) was run in plain ngspice at ss and ff, 2 and 4 kV, both
-temperatures, during design on an earlier revision of the top level. PAD - AVDD moved by at most 1 % (ss, 85 C, 4 kV: 4.146 to
+temperatures, during design on an earlier revision of the top level.
+PAD - AVDD moved by at most 1 % (ss, 85 C, 4 kV: 4.146 to
 4.130 V) and the R_s current by at most 0.7 % (ff, -40 C, 4 kV: 31.43 to
 31.21 mA). The AVDD peak did not change in four digits. That run is not
 part of CI and has not been repeated on this revision.
@@ -107,7 +109,8 @@ part of CI and has not been repeated on this revision.
 Open points
 -----------
 
-The first inverter trips below 0.75 AVDD at ss, -40 C (0.714 at 3.0 V) and
+In plain ngspice runs of the clamp schematic during design, the first
+inverter trips below 0.75 AVDD at ss, -40 C (0.714 at 3.0 V) and
 at ff, -40 C (0.745 at 3.0 V). Those corners have the longest RC, so their
 hold time is the largest. The clamp gate is not held fully on until 0.85 us.
 The clamp instead regulates AVDD through the tail, with short bumps up to

@@ -10,7 +10,6 @@ import sys
 import numpy as np
 
 UNIT_CURRENT = 1e-3 / 255
-REFERENCE_UNITS = 8
 BIAS_UNITS = 2
 MIN_UNIT_AREA_UM2 = 22.0
 UNIT_GM_ID = 4.5
@@ -87,6 +86,7 @@ def size(folder):
     ret_length, ret = at_gm_id(nmos_tt, 2.0, 10.0)
     lines.append(("NMOS return", bias_current / ret["id_w"], ret_length,
                   f"gm/ID 10 at tt, VGS {ret['vgs']:.2f} V"))
+
     # shifter pull-down against the latch pull-up at its hardest crossing
     nmos_ss = load(folder, "nmos", "ss")
     _, pull_down = at_vgs(nmos_ss, SHIFTER_PULL_DOWN[1], DVDD_MIN, vds=AVDD_MAX / 2)

@@ -2,7 +2,7 @@ Clamp let AVDD reach 5 V in the first nanosecond
 ================================================
 
 Symptom
-   In the first clamp, AVDD reached 4.4 to 5.0 V at 0.5 ns into a 2 kV
+   In plain ngspice runs of the first clamp schematic, AVDD reached 4.4 to 5.0 V at 0.5 ns into a 2 kV
    discharge.
 
 Cause

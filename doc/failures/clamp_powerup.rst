@@ -2,7 +2,7 @@ Clamp conducted during a slow power-up
 ======================================
 
 Symptom
-   A 100 us AVDD ramp drew a 4 to 10 mA peak through the clamp. After the
+   In plain ngspice runs of the clamp schematic, a 100 us AVDD ramp drew a 4 to 10 mA peak through the clamp. After the
    first fix, the crossing with ff transistors against wcs passives at 85 C
    still drew 273 uA, against a limit of 100 uA.
 

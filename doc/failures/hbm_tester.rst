@@ -2,7 +2,7 @@ HBM tester too slow and too weak
 ================================
 
 Symptom
-   A plain R-L-C tester gave 0.61 A per kV into a short, too close to the
+   In plain ngspice runs, a plain R-L-C tester gave 0.61 A per kV into a short, too close to the
    JEDEC JS-001 floor of 0.60, and the first hbm run took 8 minutes.
 
 Cause

@@ -2,7 +2,7 @@ Linearity sweep spends its time in gmin stepping
 ================================================
 
 Symptom
-   The first linearity deck swept the code from 0 to 255 in natural order, one
+   The first linearity deck (schematic, plain ngspice, one thread) swept the code from 0 to 255 in natural order, one
    DC point a code. At tt it needed 36,844 Newton iterations (144 a code) and
    147 s, five times the bench budget.
 

@@ -2,7 +2,7 @@ Primary pad diode too narrow for its drain resistance
 =====================================================
 
 Symptom
-   With 1200 um of primary PMOS, PAD - AVDD reached 5.7 V at 2 kV.
+   In plain ngspice runs of the schematic with 1200 um of primary PMOS, PAD - AVDD reached 5.7 V at 2 kV.
 
 Cause
    The gate-off hv PMOS conducts through its drain series resistance (about

@@ -2,7 +2,7 @@ Level shifters came up steering to the pad
 ==========================================
 
 Symptom
-   The sequencing bench (AVDD ramped over 100 us with DVDD at 0) put 1.0 mA
+   The sequencing bench in ``signoff sim`` on the schematic (AVDD ramped over 100 us with DVDD at 0) put 1.0 mA
    on the pad at tt: every group came up steering to CORE.
 
 Cause

@@ -2,7 +2,8 @@ Transient benches ran with a 0.1 ns step cap
 ============================================
 
 Symptom
-   The first function deck took 14 minutes at tt, against a budget of
+   The first function deck took 14 minutes at tt in ``signoff sim`` on the
+   schematic, against a budget of
    180 s. A 400 ns piece of the settling deck took 3,000 accepted time points.
 
 Cause
