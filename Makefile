@@ -1,4 +1,4 @@
-PYTHON ?= python3
+PYTHON ?= build/venv/bin/python
 
 .PHONY: all setup logic sizing unit_array test signoff clean
 

@@ -3,9 +3,9 @@ import math
 import numpy
 import pytest
 
-from jundac.discharge import peak
-from jundac.errors import MeasurementError
-from jundac.posts import hbm as post
+from measure.discharge import peak
+from measure.errors import MeasurementError
+from measure.posts import hbm as post
 from rawwriter import write_raw
 
 KV = 2.0

@@ -1,9 +1,9 @@
 import numpy
 import pytest
 
-from jundac.errors import MeasurementError
-from jundac.function import code_error, settled_codes
-from jundac.posts import function as post
+from measure.errors import MeasurementError
+from measure.function import code_error, settled_codes
+from measure.posts import function as post
 from rawwriter import write_raw
 
 CODES = [0, 1, 2, 3, 4, 7, 8, 15, 16, 31, 32, 63, 64, 95, 96, 127, 128, 159, 160, 191, 192, 223, 224, 254, 255]

@@ -1,9 +1,9 @@
 import numpy
 import pytest
 
-from jundac.errors import MeasurementError
-from jundac.linearity import endpoint_linearity, order_by_code
-from jundac.posts import linearity as post
+from measure.errors import MeasurementError
+from measure.linearity import endpoint_linearity, order_by_code
+from measure.posts import linearity as post
 from rawwriter import write_raw
 
 LSB = 1e-3 / 255

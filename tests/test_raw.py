@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy
 import pytest
 
-from jundac.raw import RawFileError, read_plots, read_raw
+from measure.raw import RawFileError, read_plots, read_raw
 from rawwriter import write_raw
 
 CASES = Path(__file__).parent / "cases"

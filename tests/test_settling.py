@@ -6,9 +6,9 @@ from pathlib import Path
 import numpy
 import pytest
 
-from jundac.errors import MeasurementError
-from jundac.posts import settling as post
-from jundac.settling import clock_edge, full_scale_settling, settling_time
+from measure.errors import MeasurementError
+from measure.posts import settling as post
+from measure.settling import clock_edge, full_scale_settling, settling_time
 from rawwriter import write_raw
 
 CASES = Path(__file__).parent / "cases"

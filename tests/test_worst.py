@@ -1,7 +1,7 @@
 import pytest
 
-from jundac.errors import MeasurementError
-from jundac.worst import worst
+from measure.errors import MeasurementError
+from measure.worst import worst
 
 RESULTS = [("tt", 0.21), ("ss", -0.43), ("ff", 0.37)]
 

@@ -1,19 +1,34 @@
 #!/usr/bin/env bash
-# Installs what the build and the benches use. ngspice, Verilator, Icarus and
-# signoff come with the machine image; a missing one stops the setup here.
+# Installs what the build and the benches use. ngspice, Verilator, Icarus,
+# KLayout, Magic, netgen and signoff come with the machine image; a missing
+# one stops the setup here.
 set -euo pipefail
+cd "$(dirname "$0")/.."
 
-missing=()
+packages=()
 for tool in make g++ patch; do
-  command -v "$tool" > /dev/null || missing+=("$tool")
+  command -v "$tool" > /dev/null || packages+=(build-essential patch)
 done
-if [ ${#missing[@]} -gt 0 ]; then
-  apt-get update
-  apt-get install -y --no-install-recommends build-essential patch
+
+# The measurement code runs in its own environment under build/, because a
+# distribution's python3 refuses pip installs into itself (PEP 668).
+python=${PYTHON:-python3}
+if ! "$python" -c 'import venv, ensurepip' 2> /dev/null; then
+  packages+=(python3-venv)
+  python=/usr/bin/python3
 fi
 
-for tool in ngspice verilator iverilog vvp signoff; do
+if [ ${#packages[@]} -gt 0 ]; then
+  apt-get update
+  apt-get install -y --no-install-recommends "${packages[@]}"
+fi
+
+for tool in ngspice verilator iverilog vvp klayout magic netgen signoff; do
   command -v "$tool" > /dev/null || { echo "setup: $tool is not on PATH" >&2; exit 1; }
 done
 
-python3 -m pip install --quiet --disable-pip-version-check --no-cache-dir numpy pytest
+if [ ! -x build/venv/bin/python ]; then
+  "$python" -m venv build/venv
+fi
+build/venv/bin/python -m pip install --quiet --disable-pip-version-check --no-cache-dir numpy pytest gdstk
+build/venv/bin/python -c 'import numpy, pytest, gdstk'

@@ -116,7 +116,7 @@ signoff sim signoff/jundac.toml function --corner tt
 | cells/ | one SPICE subcircuit a block, and the top `jundac` |
 | rtl/ | the register and decoder, its benches and its d_cosim build |
 | benches/ | ngspice decks run by signoff |
-| jundac/ | measurement code (raw files, INL and DNL, settling, discharge figures) and the post scripts |
+| measure/ | measurement code (raw files, INL and DNL, settling, discharge figures) and the post scripts |
 | sizing/ | gm/ID tables of sg13_hv_nmos and sg13_hv_pmos, the sizes drawn from them, and the unit array's netlist generator |
 | signoff/ | the sign-off configuration, the locked limits and the open items |
 | doc/ | design review, design notes and recorded failures |
