@@ -26,7 +26,7 @@ and the locked limits. Each finding below is kept with the run that covers it.
      - ``hbm`` bench, 3 us record, AVDD peak over the whole record and its
        time, every corner at -40 C and 85 C. The ss-against-bcs crossing of
        ``make crossings``.
-     - hbm: yes. crossings: no
+     - yes
    * - 2
      - A planted fault that removes one unit from the drawn array never
        reaches the model once the array is extracted, so the fault check
@@ -45,7 +45,7 @@ and the locked limits. Each finding below is kept with the run that covers it.
        -40 C and 85 C (8 um pull-downs against 0.5/1 um pull-ups).
      - ``level_shifter`` bench at that crossing, printing both edge delays.
        ``function`` and ``leakage`` at the same crossing.
-     - level_shifter: yes. Crossing runs of function and leakage: no
+     - yes
    * - 4
      - The tester delivers 46 pC by 0.6 ns. A third inverter sized for a 2 ns
        gate edge lets AVDD pass 5 V before the clamp conducts.
@@ -95,7 +95,7 @@ and the locked limits. Each finding below is kept with the run that covers it.
      - Unit W*L of 27.3 um2 and gm/ID 4.5 at ss, -40 C. Budgets restated as
        the worst of 20 samples.
      - ``dnl`` and ``inl`` rows at 20 samples.
-     - yes (schematic)
+     - yes (extracted array)
    * - 9
      - With AVDD up and DVDD at 0 both shifter pull-downs are off and each
        latch keeps its power-up state, so the pad can carry up to 1 mA.
@@ -104,7 +104,7 @@ and the locked limits. Each finding below is kept with the run that covers it.
        steer-to-AVSS state.
      - ``sequencing`` bench: AVDD ramped over 100 us with DVDD at 0, then
        DVDD with RST_N low, at ss, -40 C and ff, 85 C.
-     - no
+     - yes
    * - 10
      - A 16 x 16 grid has its centre between four positions, so the LSB unit
        and the spare cannot be point-symmetric.
@@ -112,7 +112,7 @@ and the locked limits. Each finding below is kept with the run that covers it.
      - LSB and spare at mirror positions next to the centre.
      - Layout script printing each group's centroid offset. LVS of
        ``unit_array``.
-     - no (layout not drawn)
+     - yes
    * - 11
      - The logic runs in d_cosim and draws no supply current, so the power
        row leaves it out.
@@ -122,3 +122,110 @@ and the locked limits. Each finding below is kept with the run that covers it.
      - ``power`` prints AVDD and DVDD terms. The logic term waits for the
        flow bench.
      - partly
+
+First cut and second half of the plan
+-------------------------------------
+
+The first cut was reviewed as a netlist and from its waveforms after a
+clean-clone sign-off run, and the plan's layout, model, flow and datasheet
+sections were reviewed before that work began. Findings 17 to 20 concern the
+model, the flow and the datasheet, whose parts are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 22 6
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Exists
+   * - 12
+     - The AVDD peak is set in the first nanosecond, so it grows as the
+       tester's rise shortens. A tester at the fast edge of the JS-001 window
+       raised the 2 kV peak by about 0.7 V, and the 4 kV peak to 4.84 V with
+       ss transistors against bcs passives at 85 C.
+     - major
+     - The hbm bench zaps with a second tester at the fast edge and judges
+       the worse AVDD peak of the two.
+     - ``hbm`` at every corner and both temperatures. ``make crossings`` at
+       ss against bcs, 85 C.
+     - yes
+   * - 13
+     - The first inverter's trip point below 0.75 AVDD at -40 C is a design
+       target. What it stands for is the hold through the tail.
+     - minor
+     - The hbm bench prints the late AVDD peak (after 0.5 us) and the time
+       at which the clamp current falls below the tester current.
+     - ``hbm``. doc/esd.rst.
+     - yes
+   * - 14
+     - Linearity takes most of the sign-off CPU time, and a machine with
+       2 cores must still finish CI within 120 minutes.
+     - major
+     - CPU time by bench is recorded with each clean-clone run and the whole
+       run is kept under 150 CPU-minutes. The linearity run's own 30 s budget
+       stays open.
+     - CPU table in the README, from the clean-clone run.
+     - yes
+   * - 15
+     - ``make setup`` called pip on python3, which a distribution's own
+       Python refuses (PEP 668).
+     - minor
+     - The measurement code runs in a virtual environment under build/.
+     - ``make setup`` in a clone with PATH=/usr/local/bin:/usr/bin:/bin and
+       an empty HOME, then pytest from that environment (run by hand, not
+       part of CI).
+     - yes
+   * - 16
+     - The specification bounds AVDD only, while PAD and CORE rise higher
+       across the diodes' and switches' oxides.
+     - minor
+     - PAD and CORE peaks are printed beside the discharge rows and stated
+       in the datasheet.
+     - ``hbm`` prints ``pad_peak_v`` and ``core_peak_v``. Datasheet.
+     - hbm: yes. Datasheet: no
+   * - 17
+     - The locked model row passes for a model with ideal weights, because
+       the transistors' INL is under 0.1 LSB.
+     - major
+     - Rows at tt over 5 samples hold the model's INL and DNL error against
+       the transistors at 0.02 LSB or less. A planted fault in the fit must
+       fail the DNL one.
+     - ``model`` bench rows and its ``[[fault]]``.
+     - no (model not built)
+   * - 18
+     - Mismatch is drawn per instance in netlist order, so a
+       characterisation deck beside the DAC is another sample than the
+       sweep.
+     - major
+     - All transistor work of the model bench is one deck on one instance.
+       The datasheet split is also given at the corner and sample of the
+       worst dnl and inl.
+     - ``model`` bench. Datasheet.
+     - no (model not built)
+   * - 19
+     - Benches share no results, so the power bench cannot add the flow's
+       logic power in the same run.
+     - major
+     - A goal bounds the power bench's total plus the flow's logic term, or
+       the flow is built before the sign-off run.
+     - Goals check of the sign-off run.
+     - no (flow not built)
+   * - 20
+     - Capacitances taken from capacitor lines miss the pad diodes' junction
+       capacitance of about 2 pF.
+     - minor
+     - C_PAD and C_CORE come from an AC run of the same instance. The
+       datasheet says that the capacitance term moves settling only.
+     - ``model`` bench. Datasheet.
+     - no (model not built)
+   * - 21
+     - A fast tester aimed at 2.1 to 2.5 ns reads 0.1 to 0.3 V under one at
+       2.0 ns, which the JS-001 window allows.
+     - minor
+     - The fast tester is aimed at 2.0 to 2.1 ns, with a time step that
+       resolves 0.02 ns on its edge.
+     - hbm tester rows, which hold both testers.
+     - yes

@@ -7,8 +7,6 @@ UNIT_L_UM = 4.7
 DIFFUSION_UM = 0.34
 GROUPS = [32] * 7 + [1, 2, 4, 8, 16]
 RING_UNITS = 18 * 18 - 16 * 16
-GROUP_WIRE_FF_PER_UNIT = 1.5
-GROUP_WIRE_FF = 20.0
 
 
 def device(name, drain, gate):
@@ -30,8 +28,6 @@ def netlist():
         lines.append(f"* group S{group}, {size} units")
         for index in range(size):
             lines.append(device(f"xu{group}_{index}", f"S{group}", "VBP"))
-        wire = GROUP_WIRE_FF + GROUP_WIRE_FF_PER_UNIT * size
-        lines.append(f"xw{group} S{group} AVDD cparasitic c={wire:.4g}f")
 
     lines.append("")
     lines.append("* spare unit, off")
@@ -40,9 +36,6 @@ def netlist():
     lines.append("* dummy ring, off")
     for index in range(RING_UNITS):
         lines.append(device(f"xdummy{index}", "AVDD", "AVDD"))
-    lines.append("")
-    lines.append("* gate line across the array")
-    lines.append("xwvbp VBP AVDD cparasitic c=150f")
     lines.append(".ends unit_array")
     return "\n".join(lines) + "\n"
 
