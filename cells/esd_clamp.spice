@@ -19,6 +19,12 @@ xp3 gate n2 AVDD AVDD sg13_hv_pmos w=20u l=0.4u ng=4 m=40 ad=3.8p as=5.3p pd=21.
 xn3 gate n2 AVSS AVSS sg13_hv_nmos w=20u l=0.5u ng=4 m=5 ad=3.8p as=5.3p pd=21.5u ps=32.1u   $ 100 um, holds the gate against AVDD noise
 xw3 gate AVSS cparasitic c=300f
 
+* The driver needs about 0.5 ns to charge the gate, and a 2 ns tester edge
+* lifts AVDD past 4 V in that time. A capacitor from AVDD couples the gate up
+* with the edge itself. In operation xn3 is on and holds the gate against
+* supply steps.
+xc3 AVDD gate cap_cmim w=44.7u l=44.7u   $ 3 pF, a quarter of the clamp gate
+
 * bleeders
 * Below about 0.5 V the inverters have no gain, n1 stays up and the gate
 * follows AVDD. The bleeders hold n1 and the gate low through that range on a

@@ -6,6 +6,17 @@ from .waveform import check_time, first_crossing, value_at
 TESTER_FARADS = 100e-12
 TESTER_OHMS = 1500.0
 SENSES = ("max", "min", "abs")
+LATE_AFTER = 0.5e-6
+RELEASE_SHARE = 0.5
+
+# the worse of several testers, per figure
+WORSE = {
+    "avdd_peak_v": max,
+    "pad_peak_v": max,
+    "core_peak_v": max,
+    "avdd_late_peak_v": max,
+    "clamp_release_us": min,
+}
 
 
 def peak(time, values, sense="max"):
@@ -55,12 +66,16 @@ def tester(time, ishort, itester, kv):
         start = first_crossing(time, ishort, 0.01 * top, time[0])
     except MeasurementError:
         raise MeasurementError("ishort is above 1 % of its peak when the record starts") from None
-    rise = first_crossing(time, ishort, 0.9 * top, start) - first_crossing(time, ishort, 0.1 * top, start)
+    low = first_crossing(time, ishort, 0.1 * top, start)
+    high = first_crossing(time, ishort, 0.9 * top, start)
     decay = first_crossing(time, ishort, 0.368 * top, top_time, rising=False) - top_time
+    steps = numpy.diff(time)
+    edge_steps = steps[(time[1:] > low) & (time[:-1] < high)]
 
     return start, {
         "tester_a_per_kv": top / kv,
-        "tester_rise_ns": rise * 1e9,
+        "tester_rise_ns": (high - low) * 1e9,
+        "tester_edge_step_ns": float(edge_steps.max()) * 1e9,
         "tester_decay_ns": decay * 1e9,
         "charge_ratio": charge_ratio,
         "record_us": (time[-1] - start) * 1e6,
@@ -78,16 +93,52 @@ def clamp_catch(time, iclamp, itester, start):
         raise MeasurementError("iclamp never reaches itester") from None
 
 
+def late_peak(time, avdd, start, after=LATE_AFTER):
+    time = check_time(time)
+    avdd = numpy.asarray(avdd, dtype=float)
+    if not time[-1] > start + after:
+        raise MeasurementError(f"the record ends before {after * 1e6:g} us into the discharge")
+    late = time >= start + after
+    value, moment = peak(time[late], avdd[late])
+    return value, moment - start
+
+
+def clamp_release(time, iclamp, itester, start, share=RELEASE_SHARE):
+    # Up to a quarter of the tester current flows elsewhere on AVDD late in
+    # the tail, so the clamp counts as released only below a share of it.
+    catch = clamp_catch(time, iclamp, itester, start)
+    margin = numpy.asarray(iclamp) - share * numpy.asarray(itester)
+    try:
+        return first_crossing(time, margin, 0.0, start + catch, rising=False) - start
+    except MeasurementError:
+        raise MeasurementError(f"iclamp never falls below {share:g} of itester after catching it") from None
+
+
+def worse(records):
+    if len(records) < 2:
+        raise MeasurementError("the worse figure needs at least two testers")
+    figures = {}
+    for name, pick in WORSE.items():
+        missing = [tester for tester, record in records.items() if name not in record]
+        if missing:
+            raise MeasurementError(f"{name} is missing for tester {', '.join(missing)}")
+        figures[name] = pick(record[name] for record in records.values())
+    return figures
+
+
 def hbm_figures(time, avdd, pad, core, itester, irs, iclamp, ishort, kv):
     time = check_time(time)
     start, figures = tester(time, ishort, itester, kv)
 
     avdd_top, avdd_top_time = peak(time, avdd)
+    late_top, late_top_time = late_peak(time, avdd, start)
     figures = {
         "avdd_peak_v": avdd_top,
         "avdd_peak_ns": (avdd_top_time - start) * 1e9,
         "avdd_0p5ns_v": value_at(time, avdd, start + 0.5e-9),
         "avdd_1ns_v": value_at(time, avdd, start + 1e-9),
+        "avdd_late_peak_v": late_top,
+        "avdd_late_peak_us": late_top_time * 1e6,
         "pad_peak_v": peak(time, pad)[0],
         "core_peak_v": peak(time, core)[0],
         "pad_avdd_peak_v": peak(time, numpy.asarray(pad) - numpy.asarray(avdd))[0],

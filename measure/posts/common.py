@@ -32,8 +32,10 @@ def report(program, measure):
         print(f"{program}: {error}", file=sys.stderr)
         return 1
 
+    # a list of pairs may print a name more than once
     problems = list(problems)
-    for name, value in figures.items():
+    pairs = figures.items() if hasattr(figures, "items") else figures
+    for name, value in pairs:
         if isinstance(value, int):
             print(f"{name} = {value}")
         elif math.isfinite(value):
