@@ -21,6 +21,12 @@ vcore CORE 0 0.6
 xwsw SW 0 cparasitic c=30f
 xwswb SWB 0 cparasitic c=30f
 
+* A second shifter is held at the start of a flip: IN high, B still low and A
+* at AVDD/2. Its pull-down must then sink more than its pull-up sources.
+xheld DVDD SWH SWBH DVDD 0 AVDD 0 level_shifter
+vhelda xheld.a 0 {vdd/2}
+vheldb xheld.b 0 0
+
 .control
 set num_threads=1
 save v(in) v(sw) v(swb) v(avdd) v(dvdd)
@@ -40,5 +46,11 @@ let level = mean(v(avdd))/2
 let both_high = (v(sw) gt level) * (v(swb) gt level)
 let overlap = mean(both_high)*120
 echo "gates_high_ns = $&overlap"
+
+op
+let sink = @n.xheld.xn1.nsg13_hv_nmos[ids]
+let source = @n.xheld.xp1.nsg13_hv_pmos[ids]
+let pulldown_ratio = sink/source
+echo "pulldown_ratio = $&pulldown_ratio"
 .endc
 .end

@@ -43,8 +43,10 @@ and the locked limits. Each finding below is kept with the run that covers it.
      - major
      - Pull-down margin of 1.5 or more at ss, AVDD 3.6 V, DVDD 1.08 V, at
        -40 C and 85 C (8 um pull-downs against 0.5/1 um pull-ups).
-     - ``level_shifter`` bench at that crossing, printing both edge delays.
-       ``function`` and ``leakage`` at the same crossing.
+     - ``level_shifter`` bench at that crossing, printing both edge delays
+       and the pull-down over pull-up current at the start of a flip (row
+       ``shifter_pulldown_margin``, at least 1.5). ``function`` and
+       ``leakage`` at the same crossing in ``make crossings``.
      - yes
    * - 4
      - The tester delivers 46 pC by 0.6 ns. A third inverter sized for a 2 ns

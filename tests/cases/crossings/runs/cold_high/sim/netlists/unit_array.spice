@@ -1,0 +1,3 @@
+* unit_array, extracted
+.subckt unit_array S0 VBP AVDD
+.ends

@@ -1,0 +1,2 @@
+.subckt esd_clamp AVDD AVSS
+.ends

@@ -1,0 +1,2 @@
+.subckt pad_network PAD CORE AVDD AVSS
+.ends

@@ -109,6 +109,12 @@ While designing, one bench at one corner:
 signoff sim signoff/jundac.toml function --corner tt
 ```
 
+`make crossings` runs each block's shortest bench at the crossings of the
+specification's ranges that the sign-off corners leave out (the corners in
+`benches/crossings.toml`), and writes the results to `doc/crossings.rst`.
+It exits non-zero when any row there is missed or not measured, after the
+record is written. It is not part of CI and takes about 6 minutes on 2 cores.
+
 ## Layout of the repository
 
 | Folder | Contents |
