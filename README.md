@@ -24,51 +24,82 @@ draws its own mismatch.
 
 ## Results
 
-Schematic figures at the typical corner (tt, AVDD 3.3 V, DVDD 1.2 V, 27 C)
-unless the row names another condition. The tt column comes from
-`signoff sim signoff/jundac.toml BENCH --corner tt`, and the worst case over
-the tt, ss and ff corners from the sign-off run that CI makes
-(`signoff run signoff/jundac.toml`), with ss at 3.0 V and -40 C and ff at
-3.6 V and 85 C unless the row sets its own condition. The verdict is that
-run's last line.
+Figures from the clean-clone run of `.ci/run` on commit fa6f0f2 (`signoff
+run signoff/jundac.toml`, 8 cores), with ss at 3.0 V and -40 C and ff at
+3.6 V and 85 C unless the row sets its own condition, and tt at 3.3 V,
+DVDD 1.2 V, 27 C. The dnl, inl and settling rows simulate the extracted unit
+array (capacitance only) with every other block from its schematic, and the
+other rows do the same. The verdict is the run's last line.
 
 | Row | Limit | tt | Worst of tt, ss, ff | Bench and condition |
 |---|---|---|---|---|
 | function_typical | 0.98 to 1.02 mA | 1.0001 mA | (tt only) | function, full-scale pad current through the logic |
-| function_corners | at most 0.5 LSB | 0.0008 LSB | 0.0025 LSB (ff) | function, largest distance from the endpoint line over the clocked codes |
-| dnl | within 0.5 LSB | 0.075 LSB | 0.083 LSB (ss) | linearity, worst of 20 mismatch samples |
-| inl | within 0.7 LSB | 0.081 LSB | 0.089 LSB (ss) | linearity, worst of 20 mismatch samples |
-| settling | at most 200 ns | 83.6 ns | 84.3 ns (ss) | settling, worse of the rising and falling full-scale steps, from the clock edge |
+| function_corners | at most 0.5 LSB | 0.0008 LSB | 0.0026 LSB (ff) | function, largest distance from the endpoint line over the clocked codes |
+| dnl | within 0.5 LSB | 0.097 LSB | 0.108 LSB (ss, sample 2) | linearity, extracted array, worst of 20 mismatch samples |
+| inl | within 0.7 LSB | 0.078 LSB | 0.086 LSB (ss, sample 16) | linearity, extracted array, worst of 20 mismatch samples |
+| settling | at most 200 ns | 83.7 ns | 84.4 ns (ss) | settling, extracted array, worse of the rising and falling full-scale steps, from the clock edge |
 | zero_code | at most 0.39 uA | 0.013 uA | 0.060 uA (ff) | leakage, code 0 after reset, 3.6 V, 85 C |
 | power | at most 8 mW | 3.49 mW | (tt only) | power, full scale, 50 MHz clock (AVDD 3.49 mW, DVDD 2.5 nW) |
-| hbm_2kv | below 5.0 V | 2.78 V | 2.93 V (ss, 85 C) | hbm, AVDD peak over the 3.2 us record, worse of -40 C and 85 C |
-| hbm_4kv (stretch) | below 5.0 V | 4.21 V | 4.59 V (ss, 85 C) | hbm at 4 kV, worse of -40 C and 85 C |
+| hbm_2kv | below 5.0 V | 2.87 V | 2.96 V (ss, 85 C) | hbm, AVDD peak over the 3.2 us record, worse of two testers, -40 C and 85 C |
+| hbm_4kv (stretch) | below 5.0 V | 4.20 V | 4.57 V (ss, 85 C) | hbm at 4 kV, worse of two testers, -40 C and 85 C |
 | clamp_idle | below 1 uA | 0.014 uA | 0.058 uA (ff) | clamp_idle, 3.6 V, 85 C |
-| clamp_powerup | below 100 uA | 0.54 uA | 0.77 uA (ss) | clamp_powerup, 100 us ramp |
+| clamp_powerup | below 100 uA | 0.76 uA | 1.37 uA (ss) | clamp_powerup, 100 us ramp |
 | logic_bench | 0 | 0 failures | (no corners) | logic, every code and a reset in mid-sequence against a reference model |
 | logic_reset | 0 | 0 unknown outputs | (no corners) | logic, Icarus reset test |
 | model_inl | at most 0.15 LSB | not built |  | model |
 | sfdr (stretch) | at least 50 dBc | not built |  | spectrum |
 | flow_slack, flow_violations | 0 or better | not built |  | flow |
 
-Rows of the project's own, at tt:
+Rows of the project's own, worst over tt, ss and ff in the same run:
 
 | Row | Limit | Figure | Bench |
 |---|---|---|---|
-| hbm_tester_current | 0.60 to 0.74 A/kV | 0.668 A/kV | hbm, tester copy into a short |
-| hbm_tester_rise | 2 to 10 ns | 5.75 ns | hbm |
-| hbm_tester_decay | 130 to 170 ns | 141.6 ns | hbm |
-| hbm_charge | at least 0.9 | 0.999 | hbm, charge into PAD over 100 pF times V |
+| hbm_tester_current | 0.60 to 0.74 A/kV | 0.642 to 0.668 A/kV | hbm, both testers into a short |
+| hbm_tester_rise | 2 to 10 ns | 2.056 to 5.763 ns | hbm, both testers |
+| hbm_tester_decay | 130 to 170 ns | 141.5 to 151.5 ns | hbm, both testers |
+| hbm_fast_edge | 2.0 to 2.1 ns | 2.056 ns | hbm, fast-edge tester |
+| hbm_fast_step | at most 0.02 ns | 0.016 ns | hbm, largest time step on the fast edge |
+| hbm_charge | at least 0.9 | 0.998 | hbm, charge into PAD over 100 pF times V |
 | hbm_record | at least 3 us | 3.2 us | hbm |
 | shifter_overlap | 0 ns | 0 ns | level_shifter, AVDD 3.6 V, -40 C and 85 C |
-| sequencing_pad | at most 0.39 uA | 0.10 uA | sequencing, AVDD ramped with DVDD at 0, then DVDD with RST_N low |
+| shifter_pulldown_margin | at least 1.5 | 3.42 (ss, -40 C) | level_shifter, AVDD 3.6 V |
+| sequencing_pad | at most 0.39 uA | 0.21 uA (ss) | sequencing, AVDD ramped with DVDD at 0, then DVDD with RST_N low |
+| array_weights | at most 0.15 LSB | 0.061 LSB (tt, sample 2) | array_weights in `signoff/unit_array.toml`, extracted array |
 
-The dnl, inl and settling rows name the extracted array. The array is not
-drawn yet, so these figures come from the schematic, and the open items in
-`signoff/pending` say so. The discharge figures come from compact models
-without snapback or self-heating. No block holds a feedback amplifier or a
+The unit array's own run (`signoff run signoff/unit_array.toml`) in the
+same CI run gave zero DRC errors, an LVS match and an area of 37,397 um2, and
+caught the planted strap fault. The hbm bench's late AVDD peak (after
+0.5 us) is at most 1.98 V at 2 and 4 kV over the three corners, and PAD and
+CORE peak at 8.72 V and 5.32 V (ss, 85 C, 4 kV). doc/esd.rst has each
+tester's figures. The discharge figures come from compact models without
+snapback or self-heating. No block holds a feedback amplifier or a
 self-biased loop (the bias is driven from IREF), so no stability or start-up
 row applies.
+
+### CPU time
+
+Each run's time is read from its folder in build/signoff/jundac/spec (the
+deck written to the last file of the run) in the same clean-clone run, with
+eight runs in parallel. The whole `.ci/run` took 35 minutes and 265
+CPU-minutes there. Eight linearity runs at once slow each other about
+threefold: two at once took 77 s each (ss, one sample), against 241 s with
+eight.
+
+| Bench | Runs | Summed run time, 8 in parallel (s) |
+|---|---|---|
+| linearity | 60 | 14,487 |
+| hbm | 12 | 630 |
+| function | 3 | 439 |
+| settling | 3 | 110 |
+| leakage | 3 | 86 |
+| sequencing | 3 | 68 |
+| power | 1 | 40 |
+| level_shifter, clamp_idle, clamp_powerup, logic | 12 | 7 |
+| unit_array configuration (DRC, LVS, extraction, 20 samples, fault) | | 24 |
+
+On a 2-core machine the linearity runs take about 60 times 77 s and the rest
+at most the 1,400 s above, about 100 CPU-minutes, so `.ci/run` is expected
+to take about 55 minutes there.
 
 ## Ports
 
