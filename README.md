@@ -24,12 +24,16 @@ draws its own mismatch.
 
 ## Results
 
-Figures from the clean-clone run of `.ci/run` on commit fa6f0f2 (`signoff
-run signoff/jundac.toml`, 8 cores), with ss at 3.0 V and -40 C and ff at
-3.6 V and 85 C unless the row sets its own condition, and tt at 3.3 V,
-DVDD 1.2 V, 27 C. The dnl, inl and settling rows simulate the extracted unit
-array (capacitance only) with every other block from its schematic, and the
-other rows do the same. The verdict is the run's last line.
+Figures from the clean-clone runs of `.ci/run` on commits fa6f0f2 and
+0a3da3e (`signoff run signoff/jundac.toml`, 8 cores), which printed the same
+figures, with ss at 3.0 V and -40 C and ff at 3.6 V and 85 C unless the row
+sets its own condition, and tt at 3.3 V, DVDD 1.2 V, 27 C. The dnl, inl and
+settling rows simulate the extracted unit array (capacitance only) with every
+other block from its schematic, and the other rows do the same. The run on
+0a3da3e ended SIGNOFF PASS for unit_array and SIGNOFF OPEN for jundac, whose
+three failing rows (model_inl, flow_slack, flow_violations) are listed in
+`signoff/pending`. The run on fa6f0f2 ended SIGNOFF FAIL only because its
+`signoff/pending` was empty.
 
 | Row | Limit | tt | Worst of tt, ss, ff | Bench and condition |
 |---|---|---|---|---|
@@ -79,7 +83,7 @@ row applies.
 ### CPU time
 
 Each run's time is read from its folder in build/signoff/jundac/spec (the
-deck written to the last file of the run) in the same clean-clone run, with
+deck written to the last file of the run) in the clean-clone run on fa6f0f2, with
 eight runs in parallel. The whole `.ci/run` took 35 minutes and 265
 CPU-minutes there. Eight linearity runs at once slow each other about
 threefold: two at once took 77 s each (ss, one sample), against 241 s with
@@ -153,8 +157,9 @@ at full scale, over 20 mismatch samples at tt. Its limit of 0.15 LSB is the
 random share of the DNL budget, because a group's weight error enters the
 DNL at the carry into that group whole.
 
-The extraction is capacitance only. Neighbouring group lines couple by up to
-0.18 pF, and VBP carries 1.3 pF to AVDD. The junction between the n-well and
+The extraction is capacitance only. In the netlist that `signoff extract
+signoff/unit_array.toml unit_array` writes, neighbouring group lines couple
+by up to 0.18 pF, and VBP carries 1.3 pF to AVDD. The junction between the n-well and
 the substrate is not in the extracted netlist, so AVDD carries less
 capacitance in simulation than in silicon.
 
