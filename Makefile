@@ -1,14 +1,17 @@
 PYTHON ?= build/venv/bin/python
 
-.PHONY: all setup logic sizing unit_array layout plots test signoff crossings clean
+.PHONY: all setup logic flow sizing unit_array layout model plots datasheet datasheet-check worst-split test signoff crossings clean
 
-all: logic sizing layout
+all: logic flow sizing layout model
 
 setup:
 	bash tools/setup.sh
 
 logic:
 	$(MAKE) -C rtl all
+
+flow:
+	$(MAKE) -C flow
 
 sizing:
 	mkdir -p build/sizing
@@ -21,8 +24,54 @@ unit_array:
 layout:
 	$(PYTHON) layout/unit_array.py
 
+model:
+	mkdir -p build/model
+	openvaf model/jundac.va -o build/model/jundac.osdi
+
+# datasheet plots, each from its own runs under build/plots, outside CI
+PLOTS = build/plots
+PLOT_SIM = signoff sim signoff/jundac.toml
+PLOT_PYTHON = PYTHONPATH=. $(PYTHON)
+
+# The sample with the worst |DNL| of the dnl row at its corner. signoff sim runs
+# samples 1 to N, so --samples N ends at the wanted one (N must be 2 or more).
+LINEARITY_CORNER = ss
+LINEARITY_SAMPLE = 2
+
+# worst AVDD peak of the hbm rows
+HBM_CONDITIONS = --corner ss --at hbm_kv=4 --at temp=85
+
 plots: layout
 	klayout -zz -r doc/plots/unit_array.py
+	mkdir -p $(PLOTS)
+	$(PLOT_SIM) linearity --corner $(LINEARITY_CORNER) --samples $(LINEARITY_SAMPLE) --out $(PLOTS)/linearity -j 2
+	$(PLOT_PYTHON) doc/plots/linearity.py --runs $(PLOTS)/linearity --corner $(LINEARITY_CORNER) \
+		--sample $(LINEARITY_SAMPLE) --out doc/plots/linearity.png
+	$(PLOT_SIM) settling --out $(PLOTS)/settling -j 2
+	$(PLOT_PYTHON) doc/plots/settling.py --runs $(PLOTS)/settling --edges-ns 300,800 --out doc/plots/settling.png
+	$(PLOT_SIM) hbm $(HBM_CONDITIONS) --out $(PLOTS)/hbm -j 2
+	$(PLOT_PYTHON) doc/plots/hbm.py --runs $(PLOTS)/hbm --out doc/plots/hbm.png
+	$(PLOT_SIM) spectrum --corner tt --out $(PLOTS)/spectrum -j 2
+	$(PLOT_PYTHON) doc/plots/spectrum.py --raw $(PLOTS)/spectrum/spec/spectrum/tt/spectrum.raw --vector vpad \
+		--title "Spectrum of the fitted model, 1 MS/s, spectrum bench, tt corner" \
+		--caption "model fitted to the extracted unit array and schematic blocks, no mismatch" --out doc/plots/spectrum.png
+
+# datasheet figures, generated from the last whole run of signoff/jundac.toml
+SIGNOFF_RUN = build/signoff/jundac
+datasheet:
+	$(PYTHON) -m measure.datasheet --run $(SIGNOFF_RUN) --out doc/datasheet_figures.rst
+
+datasheet-check:
+	$(PYTHON) -m measure.datasheet --run $(SIGNOFF_RUN) --out build/datasheet_figures.rst
+	diff -u doc/datasheet_figures.rst build/datasheet_figures.rst
+
+# The model bench at the corner of the worst dnl and inl samples, up to the
+# later of the two, outside CI. signoff sim runs samples 1 to N.
+SPLIT_CORNER = ss
+SPLIT_SAMPLES = 16
+worst-split:
+	signoff sim signoff/jundac.toml model --corner $(SPLIT_CORNER) --samples $(SPLIT_SAMPLES) --out build/signoff/split-$(SPLIT_CORNER) -j 2
+	$(PYTHON) -m measure.datasheet --run $(SIGNOFF_RUN) --split-run build/signoff/split-$(SPLIT_CORNER) --out doc/datasheet_split.rst
 
 test: logic
 	$(PYTHON) -m pytest -q tests

@@ -34,8 +34,9 @@ and the locked limits. Each finding below is kept with the run that covers it.
      - serious
      - The model-moving fault is planted in a block that stays schematic:
        the bias reference with 7 units in place of 8.
-     - ``[[fault]]`` on the model's full-scale current at tt.
-     - no (model not built)
+     - ``[[fault]]`` bias_reference on the row ``model_fullscale`` (the
+       model's full-scale current at tt, 5 samples).
+     - yes
    * - 3
      - At ss with AVDD 3.6 V and DVDD 1.08 V the shifter's PMOS pull-ups are
        35 % stronger than at 3.0 V, a shifter sized at 3.0 V does not flip,
@@ -56,7 +57,7 @@ and the locked limits. Each finding below is kept with the run that covers it.
        delivered charge reaches 4 V times C_AVDD. C_AVDD is stated in the
        datasheet.
      - ``hbm`` prints AVDD at 0.5 and 1 ns and ``clamp_catch_ns``, at 2 and
-       4 kV.
+       4 kV. C_AVDD in the datasheet.
      - yes
    * - 5
      - The hbm rows bound AVDD from above only, so a bench that zaps volts in
@@ -121,9 +122,10 @@ and the locked limits. Each finding below is kept with the run that covers it.
      - minor
      - The logic's power comes from the flow's power report, printed as its
        own term.
-     - ``power`` prints AVDD and DVDD terms. The logic term waits for the
-       flow bench.
-     - partly
+     - ``power`` prints AVDD and DVDD terms, and the ``flow`` bench prints
+       ``logic_power_uw`` (78 uW, about 13 times the 6 uW first estimated,
+       mostly flip-flop internal power). A goal bounds the sum.
+     - yes
 
 First cut and second half of the plan
 -------------------------------------
@@ -131,7 +133,7 @@ First cut and second half of the plan
 The first cut was reviewed as a netlist and from its waveforms after a
 clean-clone sign-off run, and the plan's layout, model, flow and datasheet
 sections were reviewed before that work began. Findings 17 to 20 concern the
-model, the flow and the datasheet, whose parts are not built yet.
+model, the flow and the datasheet.
 
 .. list-table::
    :header-rows: 1
@@ -189,8 +191,9 @@ model, the flow and the datasheet, whose parts are not built yet.
      - minor
      - PAD and CORE peaks are printed beside the discharge rows and stated
        in the datasheet.
-     - ``hbm`` prints ``pad_peak_v`` and ``core_peak_v``. Datasheet.
-     - hbm: yes. Datasheet: no
+     - ``hbm`` prints ``pad_peak_v`` and ``core_peak_v``. The datasheet's
+       discharge table, generated from the sign-off run.
+     - yes
    * - 17
      - The locked model row passes for a model with ideal weights, because
        the transistors' INL is under 0.1 LSB.
@@ -198,8 +201,9 @@ model, the flow and the datasheet, whose parts are not built yet.
      - Rows at tt over 5 samples hold the model's INL and DNL error against
        the transistors at 0.02 LSB or less. A planted fault in the fit must
        fail the DNL one.
-     - ``model`` bench rows and its ``[[fault]]``.
-     - no (model not built)
+     - Rows ``model_inl_agreement`` and ``model_dnl_agreement`` of the
+       ``model`` bench, and the ``[[fault]]`` model_fit on the DNL row.
+     - yes
    * - 18
      - Mismatch is drawn per instance in netlist order, so a
        characterisation deck beside the DAC is another sample than the
@@ -208,24 +212,28 @@ model, the flow and the datasheet, whose parts are not built yet.
      - All transistor work of the model bench is one deck on one instance.
        The datasheet split is also given at the corner and sample of the
        worst dnl and inl.
-     - ``model`` bench. Datasheet.
-     - no (model not built)
+     - ``model`` bench (its transistor sweep equals the linearity bench's
+       at the same sample). The datasheet's split at tt from the sign-off
+       run, and at the worst samples from ``make worst-split``.
+     - yes
    * - 19
      - Benches share no results, so the power bench cannot add the flow's
        logic power in the same run.
      - major
      - A goal bounds the power bench's total plus the flow's logic term, or
        the flow is built before the sign-off run.
-     - Goals check of the sign-off run.
-     - no (flow not built)
+     - Goals check of the sign-off run: ``total_power_mw`` bounds the rows
+       ``power`` and ``logic_power`` (the flow bench's figure) together,
+       because a goal can name only row figures.
+     - yes
    * - 20
      - Capacitances taken from capacitor lines miss the pad diodes' junction
        capacitance of about 2 pF.
      - minor
      - C_PAD and C_CORE come from an AC run of the same instance. The
        datasheet says that the capacitance term moves settling only.
-     - ``model`` bench. Datasheet.
-     - no (model not built)
+     - ``model`` bench prints ``c_pad_pf`` and ``c_core_pf``. Datasheet.
+     - yes
    * - 21
      - A fast tester aimed at 2.1 to 2.5 ns reads 0.1 to 0.3 V under one at
        2.0 ns, which the JS-001 window allows.

@@ -1,7 +1,7 @@
 #!/usr/bin/env bash
-# Installs what the build and the benches use. ngspice, Verilator, Icarus,
-# KLayout, Magic, netgen and signoff come with the machine image; a missing
-# one stops the setup here.
+# Installs what the build and the benches use. ngspice, OpenVAF, Verilator,
+# Icarus, KLayout, Magic, netgen, OpenROAD with its flow, Yosys, the PDK and
+# signoff come with the machine image, and a missing one stops the setup here.
 set -euo pipefail
 cd "$(dirname "$0")/.."
 
@@ -23,12 +23,14 @@ if [ ${#packages[@]} -gt 0 ]; then
   apt-get install -y --no-install-recommends "${packages[@]}"
 fi
 
-for tool in ngspice verilator iverilog vvp klayout magic netgen signoff; do
+for tool in ngspice openvaf verilator iverilog vvp klayout magic netgen openroad yosys signoff; do
   command -v "$tool" > /dev/null || { echo "setup: $tool is not on PATH" >&2; exit 1; }
 done
+[ -f "${FLOW_HOME:-/opt/orfs/flow}/Makefile" ] || { echo "setup: FLOW_HOME does not point at the OpenROAD flow" >&2; exit 1; }
+[ -d "${PDK_ROOT:-}/ihp-sg13g2" ] || { echo "setup: PDK_ROOT holds no ihp-sg13g2" >&2; exit 1; }
 
 if [ ! -x build/venv/bin/python ]; then
   "$python" -m venv build/venv
 fi
-build/venv/bin/python -m pip install --quiet --disable-pip-version-check --no-cache-dir numpy pytest gdstk
-build/venv/bin/python -c 'import numpy, pytest, gdstk'
+build/venv/bin/python -m pip install --quiet --disable-pip-version-check --no-cache-dir numpy pytest gdstk matplotlib
+build/venv/bin/python -c 'import numpy, pytest, gdstk, matplotlib'

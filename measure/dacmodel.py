@@ -1,0 +1,234 @@
+import json
+import math
+import re
+import subprocess
+from dataclasses import asdict, dataclass
+from pathlib import Path
+
+import numpy
+
+from .errors import MeasurementError
+from .linearity import CODES, endpoint_linearity, order_by_code
+from .raw import read_raw
+
+WEIGHTS = (32, 32, 32, 32, 32, 32, 32, 1, 2, 4, 8, 16)
+UNITS = sum(WEIGHTS)
+TERMS = ("mismatch", "resistance", "leakage", "capacitance")
+MODEL_NAME = "jundac_fit"
+
+# a group that strays this far from its weight is not the group the fit thinks it is
+GROUP_TOLERANCE = 0.25
+
+# ngspice reports a lost run in its log and still exits with 0
+NGSPICE_ERROR = re.compile(
+    r"^\s*(error|fatal)\b(?!\s*=)|simulation\(s\) aborted|interrupted due to error|timestep too small|"
+    r"no such command|unable to open|^\s*undefined parameter|is not a valid .* line|too (few|many) parameters",
+    re.I | re.M)
+
+
+@dataclass
+class Fit:
+    currents: list
+    conductances: list
+    leakage: list
+    rs: float
+    cpad: float
+    ccore: float
+    iref: float
+    vref: float
+
+    def __post_init__(self):
+        for name, size in (("currents", len(WEIGHTS)), ("conductances", len(WEIGHTS)), ("leakage", 3)):
+            values = getattr(self, name)
+            if len(values) != size:
+                raise MeasurementError(f"the fit holds {len(values)} {name}, expected {size}")
+            setattr(self, name, [float(value) for value in values])
+        numbers = [*self.currents, *self.conductances, *self.leakage, self.rs, self.cpad, self.ccore, self.iref, self.vref]
+        if not all(math.isfinite(value) for value in numbers):
+            raise MeasurementError("the fit holds a value that is not finite")
+        if min(self.currents) <= 0 or self.rs <= 0 or self.iref <= 0 or self.vref <= 0:
+            raise MeasurementError("the fit holds a group current, R_s or reference that is not above zero")
+        if self.cpad < 0 or self.ccore < 0:
+            raise MeasurementError(f"negative capacitance in the fit (C_PAD {self.cpad:.4g} F, C_CORE {self.ccore:.4g} F)")
+
+    @property
+    def unit(self):
+        return sum(self.currents) / UNITS
+
+    def to_json(self):
+        return json.dumps(asdict(self), indent=2) + "\n"
+
+    @classmethod
+    def from_json(cls, text):
+        try:
+            table = json.loads(text)
+            return cls(**table)
+        except (ValueError, TypeError) as error:
+            raise MeasurementError(f"garbled fit file: {error}") from None
+
+    def card(self, name=MODEL_NAME, **terms):
+        unknown = set(terms) - set(TERMS)
+        if unknown:
+            raise MeasurementError(f"the model has no term {', '.join(sorted(unknown))}")
+        values = {f"i{k}": current for k, current in enumerate(self.currents)}
+        values |= {f"g{k}": conductance for k, conductance in enumerate(self.conductances)}
+        values |= {f"leak{k}": coefficient for k, coefficient in enumerate(self.leakage)}
+        values |= {"rs": self.rs, "cpad": self.cpad, "ccore": self.ccore, "iref": self.iref, "vref": self.vref}
+        words = [f"{key}={value:.12g}" for key, value in values.items()]
+        words += [f"{term}={int(bool(terms.get(term, True)))}" for term in TERMS]
+        rows = [" ".join(words[start:start + 6]) for start in range(0, len(words), 6)]
+        return f".model {name} jundac\n" + "".join(f"+ {row}\n" for row in rows)
+
+
+@dataclass
+class Characterisation:
+    currents: numpy.ndarray
+    fit: Fit
+
+
+def fit_leakage(vpad, ipad):
+    """I_leak(V_PAD) = leak0 + leak1 V + leak2 V^2 through the three code-0 points."""
+    vpad, ipad = _pair(vpad, ipad, "leakage")
+    if vpad.size != 3 or numpy.min(numpy.diff(numpy.sort(vpad))) < 0.1:
+        raise MeasurementError(f"leakage needs code 0 at three pad voltages 0.1 V apart, got {numpy.round(vpad, 3).tolist()}")
+    return numpy.polyfit(vpad, -ipad, 2)[::-1].tolist()
+
+
+def leakage_at(coefficients, vpad):
+    return numpy.polyval(coefficients[::-1], vpad)
+
+
+def fit_groups(group, ipad, vpad, vcore, leakage):
+    """I_k and G_k of I_k - G_k V_CORE from each group alone, with the pad leakage taken back out."""
+    group = numpy.rint(numpy.asarray(group, dtype=float)).astype(int)
+    vpad, ipad = _pair(vpad, ipad, "group")
+    vcore = numpy.asarray(vcore, dtype=float)
+    if group.shape != ipad.shape or vcore.shape != ipad.shape:
+        raise MeasurementError("group, current and voltage records differ in length")
+
+    currents, conductances = [], []
+    for k in range(len(WEIGHTS)):
+        alone = group == k + 1
+        if alone.sum() < 2 or numpy.ptp(vcore[alone]) < 0.1:
+            raise MeasurementError(f"group {k} needs two CORE voltages 0.1 V apart, has {alone.sum()} points")
+        array = ipad[alone] + leakage_at(leakage, vpad[alone])
+        slope, intercept = numpy.polyfit(vcore[alone], array, 1)
+        currents.append(float(intercept))
+        conductances.append(float(-slope))
+
+    unit = sum(currents) / UNITS
+    for k, (current, weight) in enumerate(zip(currents, WEIGHTS)):
+        if not abs(current / (weight * unit) - 1) < GROUP_TOLERANCE:
+            raise MeasurementError(f"group {k} carries {current * 1e6:.4g} uA, not near {weight} units of {unit * 1e6:.4g} uA")
+    return currents, conductances
+
+
+def fit_series_resistance(ipad, vpad, vcore):
+    """R_s from the points that carry at least 50 uA, where the drop is well above the solver's noise."""
+    vpad, ipad = _pair(vpad, ipad, "series resistance")
+    loaded = ipad > 50e-6
+    if not loaded.any():
+        raise MeasurementError("no point carries enough current to give R_s")
+    return float(numpy.median((numpy.asarray(vcore)[loaded] - vpad[loaded]) / ipad[loaded]))
+
+
+def fit_capacitance(frequency, ipad, vpad, vcore, rs):
+    """C_PAD and C_CORE from one AC point, with R_s between them.
+
+    ipad is the AC current out of PAD, so the macro's admittance is -ipad/vpad. The
+    voltage ratio across R_s gives C_CORE, and C_PAD is what remains of Im(Y).
+    """
+    if not frequency > 0:
+        raise MeasurementError(f"AC frequency {frequency} Hz")
+    omega = 2 * math.pi * frequency
+    if vpad == 0 or vcore == 0:
+        raise MeasurementError("the AC run left PAD or CORE at zero")
+    admittance = -ipad / vpad
+    ratio = vcore / vpad
+    ccore = (1 / ratio).imag / (omega * rs)
+    cpad = (admittance.imag + ratio.imag / rs) / omega
+    return float(cpad), float(ccore)
+
+
+def sweep_currents(plot):
+    return order_by_code(plot["code"], plot["ipad"])
+
+
+def read_characterisation(folder, iref):
+    folder = Path(folder)
+    sweep = read_raw(folder / "model_sweep.raw")
+    currents = sweep_currents(sweep)
+
+    leak = read_raw(folder / "model_leakage.raw")
+    leakage = fit_leakage(leak["vpad"], leak["ipad"])
+
+    groups = read_raw(folder / "model_groups.raw")
+    group_currents, conductances = fit_groups(groups["group"], groups["ipad"], groups["vpad"], groups["vcore"], leakage)
+    rs = fit_series_resistance(groups["ipad"], groups["vpad"], groups["vcore"])
+
+    ac = read_raw(folder / "model_ac.raw")
+    phasor = {name: complex(ac[f"{name}_re"][0], ac[f"{name}_im"][0]) for name in ("ipad", "vpad", "vcore")}
+    cpad, ccore = fit_capacitance(float(ac["frequency"][0]), phasor["ipad"], phasor["vpad"], phasor["vcore"], rs)
+
+    vref = sweep["vref"]
+    if numpy.ptp(vref) > 1e-3:
+        raise MeasurementError(f"the reference moved by {numpy.ptp(vref) * 1e3:.3g} mV over the sweep")
+    fit = Fit(group_currents, conductances, leakage, rs, cpad, ccore, iref, float(numpy.median(vref)))
+    return Characterisation(currents, fit)
+
+
+def linearity_errors(reference, model):
+    """Largest difference of endpoint INL and of DNL between two code sweeps, in LSB."""
+    reference, model = endpoint_linearity(reference), endpoint_linearity(model)
+    inl = float(numpy.max(numpy.abs(model.inl - reference.inl)))
+    dnl = float(numpy.max(numpy.abs(model.dnl[1:] - reference.dnl[1:])))
+    return inl, dnl
+
+
+def run_ngspice(deck, log):
+    deck, log = Path(deck), Path(log)
+    with log.open("w") as output:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=output, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    found = NGSPICE_ERROR.search(text)
+    if done.returncode != 0 or found:
+        cause = found[0].strip() if found else f"exit code {done.returncode}"
+        raise MeasurementError(f"ngspice failed on {deck.name} ({cause}), see {log}")
+    return text
+
+
+def deck_text(title, includes, body):
+    lines = [title, *(f'.include "{Path(path).resolve()}"' for path in includes), body.rstrip(), ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def characterise(folder, header, netlist, root, iref=31.37e-6):
+    """Sweep and characterise one DAC instance in one ngspice run, fit it, and write the fit into folder."""
+    folder, root = Path(folder), Path(root)
+    deck = folder / "model_transistors.sp"
+    includes = [header, netlist, root / "cells/jundac.spice", root / "benches/model_lines.spice"]
+    deck.write_text(deck_text("jundac model characterisation", includes, (root / "benches/model_transistors.sp").read_text()))
+    run_ngspice(deck, folder / "model_transistors.log")
+
+    result = read_characterisation(folder, iref)
+    (folder / f"{MODEL_NAME}.json").write_text(result.fit.to_json())
+    (folder / f"{MODEL_NAME}.spice").write_text("* written by measure.dacmodel from this folder's characterisation\n" + result.fit.card())
+    return result
+
+
+def compile_model(root, folder):
+    target = Path(folder) / "jundac.osdi"
+    done = subprocess.run(["openvaf", str(Path(root) / "model/jundac.va"), "-o", str(target)],
+                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    if done.returncode != 0 or not target.is_file():
+        raise MeasurementError(f"openvaf failed: {done.stdout.strip()[-300:]}")
+    return target
+
+
+def _pair(vpad, ipad, what):
+    vpad, ipad = numpy.asarray(vpad, dtype=float), numpy.asarray(ipad, dtype=float)
+    if vpad.shape != ipad.shape or vpad.ndim != 1 or vpad.size == 0:
+        raise MeasurementError(f"{what}: voltage and current records differ in shape")
+    if not (numpy.all(numpy.isfinite(vpad)) and numpy.all(numpy.isfinite(ipad))):
+        raise MeasurementError(f"{what}: a value is not finite")
+    return vpad, ipad

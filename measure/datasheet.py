@@ -1,0 +1,286 @@
+import argparse
+import csv
+import math
+import re
+import sys
+from pathlib import Path
+
+from .crossings import read_configuration, table
+from .errors import MeasurementError
+
+VALUE_COLUMNS = ["row", "where", "value", "unit", "netlist"]
+FIGURE_LINE = re.compile(r"^([A-Za-z_]\w*) = (\S+)$")
+HBM_FOLDER = re.compile(r"^(?P<corner>[a-z]+)_hbm_kv_(?P<kv>\d+)_temp_(?P<temp>-?\d+)$")
+
+# what each bench simulates, for the table's last column
+SOURCES = {
+    "linearity": "extracted array",
+    "settling": "extracted array",
+    "function": "extracted array",
+    "leakage": "extracted array",
+    "power": "extracted array",
+    "hbm": "extracted array",
+    "sequencing": "extracted array",
+    "model": "model and extracted array",
+    "spectrum": "model",
+    "clamp_idle": "schematic",
+    "clamp_powerup": "schematic",
+    "level_shifter": "schematic",
+    "logic": "RTL",
+    "flow": "routed logic",
+    "array_weights": "extracted array",
+}
+
+
+def number(text, where):
+    try:
+        value = float(text)
+    except ValueError:
+        raise MeasurementError(f"{where}: '{text}' is not a number") from None
+    if not math.isfinite(value):
+        raise MeasurementError(f"{where}: value is {value}")
+    return value
+
+
+def read_values(path):
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise MeasurementError(f"cannot read {path}: {error.strerror}") from None
+    reader = csv.reader(lines)
+    header = next(reader, None)
+    if header != VALUE_COLUMNS:
+        raise MeasurementError(f"{path}: header {header} is not {VALUE_COLUMNS}")
+    values = {}
+    for line_number, fields in enumerate(reader, start=2):
+        if len(fields) != len(VALUE_COLUMNS):
+            raise MeasurementError(f"{path}:{line_number}: expected {len(VALUE_COLUMNS)} fields, got {len(fields)}")
+        row, where, text, _unit, _netlist = fields
+        values.setdefault(row, []).append((where, number(text, f"{path}:{line_number}")))
+    if not values:
+        raise MeasurementError(f"{path} holds no values")
+    return values
+
+
+def read_figures(path):
+    # ngspice's own chatter shares the log, so only 'name = number' lines count
+    try:
+        lines = Path(path).read_text(errors="replace").splitlines()
+    except OSError as error:
+        raise MeasurementError(f"cannot read {path}: {error.strerror}") from None
+    figures = {}
+    for line in lines:
+        match = FIGURE_LINE.match(line.strip())
+        if match:
+            figures.setdefault(match.group(1), []).append(number(match.group(2), f"{path}: {match.group(1)}"))
+    return figures
+
+
+def figure(figures, name, path):
+    if name not in figures:
+        raise MeasurementError(f"{path} prints no {name}")
+    return figures[name][0]
+
+
+def margin(value, spec):
+    # distance inside the nearer bound; the worst value has the smallest
+    margins = []
+    if "max" in spec:
+        margins.append(spec["max"] - value)
+    if "min" in spec:
+        margins.append(value - spec["min"])
+    if not margins:
+        raise MeasurementError(f"row {spec['name']} has no bound")
+    return min(margins)
+
+
+def worst(pairs, spec):
+    if not pairs:
+        raise MeasurementError(f"row {spec['name']} has no value")
+    # a row with no bound only records its figure, and its largest value is shown
+    if "min" not in spec and "max" not in spec:
+        return max(pairs, key=lambda pair: pair[1])
+    return min(pairs, key=lambda pair: margin(pair[1], spec))
+
+
+def limit_text(spec):
+    unit = f" {spec['unit']}" if spec.get("unit") else ""
+    if "min" in spec and "max" in spec:
+        return f"{spec['min']:g} to {spec['max']:g}{unit}"
+    if "max" in spec:
+        return f"at most {spec['max']:g}{unit}"
+    if "min" in spec:
+        return f"at least {spec['min']:g}{unit}"
+    return "recorded only"
+
+
+def value_text(value):
+    return f"{value:.5g}"
+
+
+def row_line(spec, pairs):
+    typical = [pair for pair in pairs if pair[0].split()[0] == "tt"]
+    typical_text = value_text(worst(typical, spec)[1]) if typical else "none"
+    where, value = worst(pairs, spec)
+    bench = spec["figure"].split(".")[0]
+    name = f"{spec['name']} (stretch)" if spec.get("stretch") else spec["name"]
+    return [name, limit_text(spec), typical_text, value_text(value), where, SOURCES.get(bench, "schematic")]
+
+
+def rows_table(specs, values):
+    lines = []
+    for spec in specs:
+        if spec["name"] not in values:
+            raise MeasurementError(f"the run has no value for row {spec['name']}")
+        lines.append(row_line(spec, values[spec["name"]]))
+    header = ["Row", "Limit", "tt (worst sample)", "Worst", "At", "Simulated"]
+    return table(header, lines)
+
+
+def discharge_table(folder):
+    runs = []
+    for run in sorted(Path(folder).glob("*")):
+        match = HBM_FOLDER.match(run.name)
+        if not match:
+            continue
+        figures = read_figures(run / "post.log")
+        for tester in ("mid", "fast"):
+            peaks = [figure(figures, f"{tester}_{node}_peak_v", run / "post.log") for node in ("avdd", "pad", "core")]
+            runs.append(((match["corner"], int(match["kv"]), int(match["temp"]), tester),
+                         [value_text(peak) for peak in peaks]))
+    if not runs:
+        raise MeasurementError(f"{folder} holds no hbm runs")
+    order = {"tt": 0, "ss": 1, "ff": 2}
+    testers = {"mid": 0, "fast": 1}
+    runs.sort(key=lambda run: (run[0][1], order.get(run[0][0], 3), run[0][2], testers[run[0][3]]))
+    header = ["kV", "Corner", "Temperature (C)", "Tester", "AVDD (V)", "PAD (V)", "CORE (V)"]
+    return table(header, [[kv, corner, temp, tester, *peaks] for (corner, kv, temp, tester), peaks in runs])
+
+
+SPLIT_COLUMNS = ["sweep", "inl_lsb", "dnl_lsb", "fullscale_ma"]
+SPLIT_SWEEPS = [("transistors", "transistors"), ("full", "model"), ("mismatch", "unit mismatch alone"),
+                ("resistance", "output resistance alone"), ("leakage", "pad leakage alone")]
+
+
+def read_split(path):
+    try:
+        lines = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
+    except OSError as error:
+        raise MeasurementError(f"cannot read {path}: {error.strerror}") from None
+    if not lines or lines[0] != SPLIT_COLUMNS:
+        raise MeasurementError(f"{path}: header is not {' '.join(SPLIT_COLUMNS)}")
+    split = {}
+    for fields in lines[1:]:
+        if len(fields) != len(SPLIT_COLUMNS):
+            raise MeasurementError(f"{path}: garbled line '{' '.join(fields)}'")
+        split[fields[0]] = [number(text, f"{path}: {fields[0]}") for text in fields[1:3]]
+    missing = [sweep for sweep, _ in SPLIT_SWEEPS if sweep not in split]
+    if missing:
+        raise MeasurementError(f"{path} has no sweep {', '.join(missing)}")
+    return split
+
+
+def split_table(folders):
+    """INL and DNL of the transistors, the model, and the model with one term on, one line a run."""
+    lines = []
+    for label, folder in folders:
+        split = read_split(Path(folder) / "model_split.txt")
+        lines.append([label, *(f"{split[sweep][0]:.4f} / {split[sweep][1]:.4f}" for sweep, _ in SPLIT_SWEEPS)])
+    return table(["Run", *(title for _, title in SPLIT_SWEEPS)], lines)
+
+
+def folder_name(where):
+    return where.replace(" ", "_")
+
+
+def bench_figures(run, bench, folder, log):
+    path = Path(run) / "spec" / bench / folder / log
+    return path, read_figures(path)
+
+
+def model_samples(run):
+    samples = sorted(Path(run, "spec", "model").glob("tt_sample_*"), key=lambda path: int(path.name.split("_")[-1]))
+    if not samples:
+        raise MeasurementError(f"{run} holds no model runs")
+    return samples
+
+
+def render_worst_split(run, configuration, root, split_run):
+    """The split at the corner and sample of the worst dnl and of the worst inl of a whole run."""
+    specs = {spec["name"]: spec for spec in read_configuration(configuration, root)["spec"]}
+    values = read_values(Path(run) / "spec" / "values.csv")
+    folders = []
+    for row in ("dnl", "inl"):
+        if row not in values:
+            raise MeasurementError(f"the run has no value for row {row}")
+        where, _ = worst(values[row], specs[row])
+        folders.append((f"{where} (worst {row})", Path(split_run) / "spec" / "model" / folder_name(where)))
+    lines = [f".. generated by measure/datasheet.py from {run} and {split_run}; do not edit", ""]
+    return "\n".join(lines + split_table(folders)) + "\n"
+
+
+def render(run, configuration, limits, root):
+    specs = read_configuration(configuration, root)["spec"]
+    locked_names = {spec["name"] for spec in read_configuration(limits, root)["spec"]}
+    values = read_values(Path(run) / "spec" / "values.csv")
+    locked = [spec for spec in specs if spec["name"] in locked_names]
+    own = [spec for spec in specs if spec["name"] not in locked_names]
+
+    lines = [f".. generated by measure/datasheet.py from {run}; do not edit", ""]
+    lines += ["Specification rows", "^^^^^^^^^^^^^^^^^^", ""] + rows_table(locked, values) + [""]
+    lines += ["Project rows", "^^^^^^^^^^^^", ""] + rows_table(own, values) + [""]
+    lines += ["Discharge peaks", "^^^^^^^^^^^^^^^", ""] + discharge_table(Path(run) / "spec" / "hbm") + [""]
+
+    samples = model_samples(run)
+    lines += ["INL and DNL split at tt", "^^^^^^^^^^^^^^^^^^^^^^^", ""] + split_table([(path.name.replace("_", " "), path) for path in samples]) + [""]
+
+    path, model = bench_figures(run, "model", samples[0].name, "command.log")
+    power_path, power = bench_figures(run, "power", "tt", "run.log")
+    flow_folders = list(Path(run, "spec", "flow").glob("*"))
+    if len(flow_folders) != 1:
+        raise MeasurementError(f"{run} holds {len(flow_folders)} flow runs, expected one")
+    logic_path = flow_folders[0] / "command.log"
+    logic = read_figures(logic_path)
+    logic_mw = figure(logic, "logic_power_uw", logic_path) / 1e3
+    others = [
+        ["C_PAD at code 128, tt, sample 1", value_text(figure(model, "c_pad_pf", path)), "pF", "model"],
+        ["C_CORE at code 128, tt, sample 1", value_text(figure(model, "c_core_pf", path)), "pF", "model"],
+        ["R_s, tt, sample 1", value_text(figure(model, "rs_ohm", path)), "ohm", "model"],
+        ["AVDD power, full scale, tt", value_text(figure(power, "avdd_mw", power_path)), "mW", "power"],
+        ["DVDD power of the level shifters, full scale, tt", value_text(figure(power, "dvdd_mw", power_path)), "mW", "power"],
+        ["logic power, 50 MHz", value_text(logic_mw), "mW", "flow"],
+        ["total with the logic", value_text(figure(power, "total_mw", power_path) + logic_mw), "mW", "power and flow"],
+    ]
+    for name, text in (("setup_slack_slow_ns", "setup slack, slow corner"), ("hold_slack_slow_ns", "hold slack, slow corner"),
+                       ("setup_slack_fast_ns", "setup slack, fast corner"), ("hold_slack_fast_ns", "hold slack, fast corner")):
+        others.append([text, value_text(figure(logic, name, logic_path)), "ns", "flow"])
+    others.append(["logic cells", value_text(figure(logic, "cell_count", logic_path)), "cells", "flow"])
+    others.append(["logic cell area", value_text(figure(logic, "cell_area_um2", logic_path)), "um2", "flow"])
+    lines += ["Other figures", "^^^^^^^^^^^^^", ""] + table(["Figure", "Value", "Unit", "Bench"], others)
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="datasheet")
+    parser.add_argument("--run", required=True, help="folder of a whole signoff run")
+    parser.add_argument("--config", default="signoff/jundac.toml")
+    parser.add_argument("--limits", default="signoff/jundac.limits.toml")
+    parser.add_argument("--root", default=".")
+    parser.add_argument("--split-run", help="signoff sim of the model bench that holds the worst dnl and inl samples; "
+                        "with it, only the split at those samples is written")
+    parser.add_argument("--out", required=True)
+    arguments = parser.parse_args(argv)
+    try:
+        if arguments.split_run:
+            text = render_worst_split(arguments.run, arguments.config, arguments.root, arguments.split_run)
+        else:
+            text = render(arguments.run, arguments.config, arguments.limits, arguments.root)
+    except MeasurementError as error:
+        print(f"datasheet: {error}", file=sys.stderr)
+        return 1
+    Path(arguments.out).write_text(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,127 @@
+import shutil
+
+import pytest
+
+from measure.datasheet import discharge_table, main, read_values, render, render_worst_split, row_line, worst
+from measure.errors import MeasurementError
+
+CASES = "tests/cases/datasheet"
+DNL = {"name": "dnl", "figure": "linearity.dnl_lsb", "max": 0.5, "unit": "LSB"}
+FULLSCALE = {"name": "function_typical", "figure": "function.fullscale_ma", "min": 0.98, "max": 1.02, "unit": "mA"}
+SFDR = {"name": "sfdr", "figure": "spectrum.sfdr_dbc", "min": 50, "unit": "dBc", "stretch": True}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_in_both_orders(order):
+    assert worst([("tt", 0.1), ("ss", 0.3)][::order], DNL) == ("ss", 0.3)
+    assert worst([("tt", 61.0), ("ff", 55.0)][::order], SFDR) == ("ff", 55.0)
+    # 0.985 is 5 uA inside the lower bound, 1.011 is 9 uA inside the upper one
+    assert worst([("tt", 1.011), ("ss", 0.985)][::order], FULLSCALE) == ("ss", 0.985)
+    assert worst([("tt", 1.016), ("ss", 0.985)][::order], FULLSCALE) == ("tt", 1.016)
+
+
+def test_row_line_takes_typical_from_tt_only():
+    pairs = [("tt sample 1", 0.097), ("ss sample 2", 0.108), ("tt sample 2", 0.064)]
+    assert row_line(DNL, pairs) == ["dnl", "at most 0.5 LSB", "0.097", "0.108", "ss sample 2", "extracted array"]
+    line = row_line(SFDR, [("ss", 58.25), ("tt", 61.5)])
+    assert line[:5] == ["sfdr (stretch)", "at least 50 dBc", "61.5", "58.25", "ss"]
+
+
+def test_discharge_table_known_answer():
+    lines = discharge_table(f"{CASES}/run/spec/hbm")
+    rows = [line.split() for line in lines if line.startswith("2 ")]
+    assert rows == [
+        ["2", "tt", "-40", "mid", "2.5", "5.25", "4.125"],
+        ["2", "tt", "-40", "fast", "2.75", "6.5", "4.5"],
+        ["2", "ss", "85", "mid", "2.5", "5.25", "4.125"],
+        ["2", "ss", "85", "fast", "2.9", "5.5", "4.5"],
+    ]
+
+
+def test_render_splits_locked_and_own_rows():
+    text = render(f"{CASES}/run", f"{CASES}/config.toml", f"{CASES}/limits.toml", ".")
+    locked, own = text.split("Project rows")
+    assert "function_typical" in locked and "hbm_charge" not in locked
+    assert "hbm_charge" in own and "0.912" in own
+
+
+def test_garbled_or_missing_inputs_fail(tmp_path):
+    with pytest.raises(MeasurementError, match="cannot read"):
+        read_values(tmp_path / "values.csv")
+    (tmp_path / "values.csv").write_text("row,where,value\ndnl,tt,0.1\n")
+    with pytest.raises(MeasurementError, match="header"):
+        read_values(tmp_path / "values.csv")
+    (tmp_path / "values.csv").write_text("row,where,value,unit,netlist\ndnl,tt,0.1x,LSB,layout\n")
+    with pytest.raises(MeasurementError, match="not a number"):
+        read_values(tmp_path / "values.csv")
+    (tmp_path / "values.csv").write_text("row,where,value,unit,netlist\n")
+    with pytest.raises(MeasurementError, match="no values"):
+        read_values(tmp_path / "values.csv")
+
+
+def test_run_without_a_row_or_a_figure_fails(tmp_path):
+    run = tmp_path / "run"
+    shutil.copytree(f"{CASES}/run", run)
+    (run / "spec/values.csv").write_text("row,where,value,unit,netlist\ndnl,tt,0.1,LSB,layout\n")
+    assert main(["--run", str(run), "--config", f"{CASES}/config.toml", "--limits", f"{CASES}/limits.toml",
+                 "--out", str(tmp_path / "out.rst")]) == 1
+    assert not (tmp_path / "out.rst").exists()
+
+    shutil.copytree(f"{CASES}/run", tmp_path / "second")
+    log = tmp_path / "second/spec/hbm/ss_hbm_kv_2_temp_85/post.log"
+    log.write_text(log.read_text().replace("mid_core_peak_v", "mid_core_peek_v"))
+    with pytest.raises(MeasurementError, match="prints no mid_core_peak_v"):
+        discharge_table(tmp_path / "second/spec/hbm")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_row_without_bound_shows_its_largest_value(order):
+    spec = {"name": "logic_power", "figure": "flow.logic_power_uw", "unit": "uW", "stretch": True}
+    line = row_line(spec, [("tt", 51.0), ("tt", 77.9)][::order])
+    assert line[1:4] == ["recorded only", "77.9", "77.9"]
+
+
+def other_figures(text):
+    # columns of a simple table start where the rule's runs of = start
+    lines = [line for line in text.split("Other figures")[1].splitlines()[2:] if line.strip()]
+    starts = [index for index, char in enumerate(lines[0]) if char == "=" and (index == 0 or lines[0][index - 1] == " ")]
+    figures = {}
+    for line in lines[3:-1]:
+        cells = [line[start:end].strip() for start, end in zip(starts, starts[1:] + [None])]
+        figures[cells[0]] = cells[1]
+    return figures
+
+
+def test_render_known_figures():
+    text = render(f"{CASES}/run", f"{CASES}/config.toml", f"{CASES}/limits.toml", ".")
+    split = [line.split() for line in text.split("INL and DNL split at tt")[1].splitlines() if line.startswith("tt sample")]
+    assert split[0][:5] == ["tt", "sample", "1", "0.0314", "/"]
+    assert split[1][3] == "0.0593"
+    figures = other_figures(text)
+    assert figures["C_PAD at code 128, tt, sample 1"] == "2.5"
+    # 3.5 mW of the DAC and 78 uW of logic
+    assert figures["total with the logic"] == "3.578"
+    assert figures["hold slack, fast corner"] == "0.125"
+
+
+def test_worst_split_picks_each_row_worst_sample():
+    text = render_worst_split(f"{CASES}/run", f"{CASES}/config.toml", ".", f"{CASES}/split")
+    assert "ss sample 2 (worst dnl)" in text
+    assert "ff sample 1 (worst inl)" in text
+
+
+def test_garbled_split_or_missing_log_fails(tmp_path):
+    run = tmp_path / "run"
+    shutil.copytree(f"{CASES}/run", run)
+    split = run / "spec/model/tt_sample_2/model_split.txt"
+    split.write_text(split.read_text().replace("leakage ", "leak "))
+    with pytest.raises(MeasurementError, match="no sweep leakage"):
+        render(run, f"{CASES}/config.toml", f"{CASES}/limits.toml", ".")
+    split.write_text(split.read_text().replace("0.03151", "0.03151 0.1"))
+    with pytest.raises(MeasurementError, match="garbled line"):
+        render(run, f"{CASES}/config.toml", f"{CASES}/limits.toml", ".")
+
+    shutil.copytree(f"{CASES}/run", tmp_path / "second")
+    (tmp_path / "second/spec/flow/tt/command.log").unlink()
+    with pytest.raises(MeasurementError, match="cannot read"):
+        render(tmp_path / "second", f"{CASES}/config.toml", f"{CASES}/limits.toml", ".")
