@@ -1,0 +1,208 @@
+jundac datasheet
+================
+
+jundac is an 8-bit current-steering DAC for the analog output pin of a
+general-purpose microcontroller on IHP SG13G2. It sources up to 1 mA
+(3.922 uA a step) into PAD from AVDD, with no trim. Seven unary groups of
+32 PMOS units carry the three MSBs and five binary groups of 16 to 1 units
+carry the rest, each unit under a per-group cascode and switch pair. The pin
+carries its own protection: dual diodes, a series resistor and a secondary
+pair at the pad, and an RC-triggered clamp from AVDD to AVSS. The input
+register and the 3-to-7 decoder run from DVDD.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Domain
+     - Function
+   * - AVDD, AVSS
+     - supply
+     - analog
+     - 3.0 to 3.6 V
+   * - DVDD, DVSS
+     - supply
+     - digital
+     - 1.08 to 1.32 V, DVSS joined to AVSS outside the macro
+   * - IREF
+     - input
+     - AVDD
+     - reference current, 31.37 uA (8 steps) sunk from this pin to AVSS
+   * - CLK
+     - input
+     - DVDD
+     - code taken on the rising edge, 50 MHz at most
+   * - RST_N
+     - input
+     - DVDD
+     - asynchronous, low forces code 0
+   * - D[7:0]
+     - input
+     - DVDD
+     - binary code
+   * - PAD
+     - output
+     - AVDD
+     - current output, 0 to 1 mA
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Range
+   * - AVDD
+     - 3.0 to 3.6 V
+   * - DVDD
+     - 1.08 to 1.32 V
+   * - Junction temperature
+     - -40 to 85 C
+   * - Load
+     - 1 kohm in parallel with 10 pF
+   * - Reference
+     - 31.37 uA from the bench, so that full scale is 1 mA
+
+AVDD may come up before DVDD. Every switch pair then steers to AVSS, and the
+pad carries no cell current until RST_N and a clock load a code.
+
+Electrical characteristics
+--------------------------
+
+Every figure below comes from one run of ``signoff run
+signoff/jundac.toml`` (8 cores, logs in build/signoff/jundac), generated into
+``datasheet_figures.rst`` by ``make datasheet``. CI runs the same
+configuration and fails when ``make datasheet-check`` finds that its figures
+differ from the committed ones. The corners are tt (3.3 V, DVDD 1.2 V,
+27 C), ss (3.0 V, DVDD 1.08 V, -40 C, wcs passives) and ff (3.6 V,
+DVDD 1.32 V, 85 C, bcs passives), unless a row sets its own supply or
+temperature. Rows with samples take the worst of that many fixed-seed
+mismatch samples at every corner.
+
+Each DAC bench simulates the Magic extraction of the drawn unit array
+(capacitance only) with every other block from its schematic, which the
+tables call "extracted array". The clamp and level shifter benches hold
+their block alone from its schematic. The model bench compares the fitted
+Verilog-A model with the transistors of the same instance and sample, and
+the spectrum bench clocks the fitted model. The flow bench times the routed
+logic, and the logic bench runs the RTL. A row marked stretch is printed and
+gates nothing, and ``logic_power`` only records the flow's figure for the
+power goal.
+
+.. include:: datasheet_figures.rst
+
+Linearity split
+---------------
+
+The model bench fits one model to each mismatch sample: the current and
+output conductance of each group from that group alone at two CORE voltages,
+the pad leakage from code 0 at three PAD voltages, and C_PAD and C_CORE
+from an AC run at code 128. Each term of the model can be switched off. The
+split table at tt above gives INL / DNL (LSB) of the transistors, of the
+whole model, and of the model with one term alone, for the five samples of
+the model rows at tt. The table below does the same at the corner and sample
+of the worst dnl row and of the worst inl row of the same run, from ``make
+worst-split`` (``signoff sim signoff/jundac.toml model --corner ss
+--samples 16``, samples 1 to 16 at ss, which holds both).
+
+.. include:: datasheet_split.rst
+
+The transistor columns equal the linearity bench's dnl and inl of the same
+corner and sample, because the model bench sweeps the same instance with the
+same mismatch draw.
+
+Unit mismatch sets almost all of the INL and DNL. Output resistance adds a
+few ten-thousandths of an LSB, because each cascoded unit looks like tens
+of gigaohms, and pad leakage less. The pad capacitance is a linear load, so
+it moves settling and not the settled codes, and it has no column. With
+C_PAD and C_CORE the model settles a full-scale step with a time constant of
+1 kohm times the load, C_PAD and C_CORE together (about 13 ns).
+
+The spectrum bench clocks the model fitted at each corner at 1 MS/s with a
+coherent tone (103 cycles in 1024 samples, 100.586 kHz), takes the codes
+through the decoder's reference function onto SEL, loads the pad with
+1 kohm in parallel with 10 pF, and takes the spectrum of the samples half a
+period after each code change. An ideal 8-bit quantiser gives 62.9 dBc for
+this tone and record, so the sfdr row is set by quantisation.
+
+Pad protection
+--------------
+
+A positive discharge from PAD to AVSS with the chip unpowered flows through
+the primary diode into AVDD and through the RC-triggered clamp to AVSS.
+The hbm bench zaps PAD from 100 pF through 1.5 kohm with two testers inside
+the JEDEC JS-001 window, one at the middle of the window (5.76 ns rise) and
+one at its fast edge (2.06 ns), at -40 C and 85 C of every corner. The
+discharge table above gives the AVDD, PAD and CORE peaks of every run. The
+rows judge AVDD only. PAD and CORE stand across the diodes' and the
+switches' oxides, so they are given here for the pad's users.
+
+AVDD carries the top level's decoupling capacitor (cap_cmim, 80 um by
+80 um), 9.6 pF at typical, 8.6 pF at bcs and 10.6 pF at wcs from the kit's
+model, plus the junctions and gates of every block on AVDD
+(doc/esd.rst). The extraction holds no n-well junction, so C_AVDD in
+silicon is somewhat larger than in these runs, which lowers the first
+nanosecond's AVDD rise.
+
+The discharge figures come from compact models without snapback or
+self-heating. doc/esd.rst describes the clamp and the testers.
+
+Power and logic
+---------------
+
+The power row holds the transistor-level DAC at full scale with the clock
+running (AVDD and the level shifters' DVDD side). The logic runs in d_cosim
+and draws no supply current there, so its power comes from the flow's own
+report of the routed logic at 50 MHz, with a new random code every cycle,
+at the larger of the slow and fast corners. The goal ``total_power_mw`` of
+the sign-off run bounds the sum by 8 mW. The other figures table gives each
+term.
+
+The register and decoder (44 cells of sg13g2_stdcell) go through the kit's
+stock OpenROAD flow with a 20 ns clock and the slow and fast corners. The
+flow bench times the final database at each corner alone with a 5 % derate,
+counts routing DRC and antenna violations after detailed routing, and runs
+the self-checking testbench on the routed netlist in Icarus with the kit's
+cell models.
+
+Plots
+-----
+
+``make plots`` makes each plot from its own runs under build/plots, outside
+CI, and each plot names its run.
+
+.. image:: plots/linearity.png
+
+INL and DNL against code at ss, mismatch sample 2, the worst sample of the
+dnl row (linearity bench, extracted array).
+
+.. image:: plots/settling.png
+
+Full-scale step, rising and falling, at the corner with the slowest
+settling (settling bench, extracted array).
+
+.. image:: plots/hbm.png
+
+AVDD, PAD and CORE over the 4 kV discharge at ss, 85 C, with the tester that
+gave the higher AVDD peak (hbm bench, extracted array).
+
+.. image:: plots/spectrum.png
+
+Spectrum of the model fitted at tt without mismatch (spectrum bench).
+
+.. image:: plots/unit_array.png
+
+The drawn unit array (layout/unit_array.py).
+
+Not covered
+-----------
+
+CDM, the DVDD domain's own clamps and the network between AVSS and DVSS are
+outside this macro. The discharge figures come from compact models without
+snapback or self-heating. ngspice's devices make no noise in a transient, and
+no noise figure is given.
