@@ -121,14 +121,17 @@ few ten-thousandths of an LSB, because each cascoded unit looks like tens
 of gigaohms, and pad leakage less. The pad capacitance is a linear load, so
 it moves settling and not the settled codes, and it has no column. With
 C_PAD and C_CORE the model settles a full-scale step with a time constant of
-1 kohm times the load, C_PAD and C_CORE together (about 13 ns).
+1 kohm times the load, C_PAD and C_CORE together, 13.1 ns from the figures
+above.
 
 The spectrum bench clocks the model fitted at each corner at 1 MS/s with a
 coherent tone (103 cycles in 1024 samples, 100.586 kHz), takes the codes
 through the decoder's reference function onto SEL, loads the pad with
 1 kohm in parallel with 10 pF, and takes the spectrum of the samples half a
-period after each code change. An ideal 8-bit quantiser gives 62.9 dBc for
-this tone and record, so the sfdr row is set by quantisation.
+period after each code change. The same codes taken as ideal levels read
+62.91 dBc with the largest spur at 40.04 kHz (tests/test_spectrum.py), the
+figure and spur of the model at every corner, so the sfdr row is set by
+quantisation.
 
 Pad protection
 --------------

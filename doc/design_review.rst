@@ -171,10 +171,10 @@ model, the flow and the datasheet.
      - CPU time by bench is recorded with each clean-clone run and the whole
        run is kept under 150 CPU-minutes. The linearity run's own 30 s budget
        stays open.
-     - CPU table in the README, from the clean-clone run: 265 CPU-minutes
-       with eight runs in parallel, where the runs slow each other about
-       threefold, and about 100 CPU-minutes estimated for 2 cores from
-       linearity runs timed two at once.
+     - CPU table in the README, from the whole run behind the datasheet
+       (52 minutes on 8 cores with the model, spectrum and flow benches),
+       and about 130 CPU-minutes estimated for 2 cores from linearity and
+       model runs timed two at once.
      - yes
    * - 15
      - ``make setup`` called pip on python3, which a distribution's own

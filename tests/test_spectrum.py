@@ -188,3 +188,11 @@ def test_settled_samples_refuse_a_short_or_garbled_record():
         settled_samples([0.0, 4e-6], [0.0, numpy.nan], 1e6, 3)
     with pytest.raises(MeasurementError, match="shape"):
         settled_samples([0.0, 4e-6], [0.0], 1e6, 3)
+
+
+def test_quantised_tone_of_the_bench():
+    # the spectrum bench's own codes, taken as ideal levels, set the sfdr row's ceiling
+    tone = coherent_tone(100e3, 1e6, 1024)
+    result = spectrum(tone_codes(tone).astype(float), tone.cycles, 1e6)
+    assert result.spur_bin == 41
+    assert abs(result.sfdr_dbc - 62.91) < 0.01
