@@ -5,7 +5,7 @@ import re
 import sys
 from pathlib import Path
 
-from .crossings import read_configuration, table
+from .crossings import read_configuration, read_log, table
 from .errors import MeasurementError
 
 VALUE_COLUMNS = ["row", "where", "value", "unit", "netlist"]
@@ -28,7 +28,6 @@ SOURCES = {
     "level_shifter": "schematic",
     "logic": "RTL",
     "flow": "routed logic",
-    "array_weights": "extracted array",
 }
 
 
@@ -43,11 +42,7 @@ def number(text, where):
 
 
 def read_values(path):
-    try:
-        lines = Path(path).read_text().splitlines()
-    except OSError as error:
-        raise MeasurementError(f"cannot read {path}: {error.strerror}") from None
-    reader = csv.reader(lines)
+    reader = csv.reader(read_log(path))
     header = next(reader, None)
     if header != VALUE_COLUMNS:
         raise MeasurementError(f"{path}: header {header} is not {VALUE_COLUMNS}")
@@ -64,12 +59,8 @@ def read_values(path):
 
 def read_figures(path):
     # ngspice's own chatter shares the log, so only 'name = number' lines count
-    try:
-        lines = Path(path).read_text(errors="replace").splitlines()
-    except OSError as error:
-        raise MeasurementError(f"cannot read {path}: {error.strerror}") from None
     figures = {}
-    for line in lines:
+    for line in read_log(path):
         match = FIGURE_LINE.match(line.strip())
         if match:
             figures.setdefault(match.group(1), []).append(number(match.group(2), f"{path}: {match.group(1)}"))
@@ -89,8 +80,6 @@ def margin(value, spec):
         margins.append(spec["max"] - value)
     if "min" in spec:
         margins.append(value - spec["min"])
-    if not margins:
-        raise MeasurementError(f"row {spec['name']} has no bound")
     return min(margins)
 
 
@@ -163,10 +152,7 @@ SPLIT_SWEEPS = [("transistors", "transistors"), ("full", "model"), ("mismatch", 
 
 
 def read_split(path):
-    try:
-        lines = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
-    except OSError as error:
-        raise MeasurementError(f"cannot read {path}: {error.strerror}") from None
+    lines = [line.split() for line in read_log(path) if line.strip()]
     if not lines or lines[0] != SPLIT_COLUMNS:
         raise MeasurementError(f"{path}: header is not {' '.join(SPLIT_COLUMNS)}")
     split = {}
@@ -239,8 +225,7 @@ def render(run, configuration, limits, root):
     flow_folders = list(Path(run, "spec", "flow").glob("*"))
     if len(flow_folders) != 1:
         raise MeasurementError(f"{run} holds {len(flow_folders)} flow runs, expected one")
-    logic_path = flow_folders[0] / "command.log"
-    logic = read_figures(logic_path)
+    logic_path, logic = bench_figures(run, "flow", flow_folders[0].name, "command.log")
     logic_mw = figure(logic, "logic_power_uw", logic_path) / 1e3
     others = [
         ["C_PAD at code 128, tt, sample 1", value_text(figure(model, "c_pad_pf", path)), "pF", "model"],

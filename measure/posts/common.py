@@ -26,9 +26,10 @@ def number_list(text):
 
 
 def report(program, measure):
+    # a run folder that cannot be written is a failed run too
     try:
         figures, problems = measure()
-    except MeasurementError as error:
+    except (MeasurementError, OSError) as error:
         print(f"{program}: {error}", file=sys.stderr)
         return 1
 

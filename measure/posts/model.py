@@ -5,7 +5,6 @@ from pathlib import Path
 import numpy
 
 from .. import dacmodel
-from ..errors import MeasurementError
 from ..linearity import endpoint_linearity, order_by_code
 from ..raw import read_raw
 from .common import environment, report
@@ -79,10 +78,7 @@ def measure():
 
 def main(argv=None):
     argparse.ArgumentParser(prog="model").parse_args(argv)
-    try:
-        return report("model", measure)
-    except OSError as error:
-        raise SystemExit(f"model: {error}") from None
+    return report("model", measure)
 
 
 if __name__ == "__main__":

@@ -55,10 +55,7 @@ def measure():
 
 def main(argv=None):
     argparse.ArgumentParser(prog="spectrum").parse_args(argv)
-    try:
-        return report("spectrum", measure)
-    except OSError as error:
-        raise SystemExit(f"spectrum: {error}") from None
+    return report("spectrum", measure)
 
 
 if __name__ == "__main__":
