@@ -1,8 +1,8 @@
 PYTHON ?= build/venv/bin/python
 
-.PHONY: all setup logic flow sizing unit_array layout model plots datasheet datasheet-check worst-split test signoff crossings clean
+.PHONY: all setup logic flow sizing unit_array layout floorplan drc-macro extract model plots datasheet datasheet-check worst-split test signoff crossings clean
 
-all: logic flow sizing layout model
+all: logic flow sizing extract model
 
 setup:
 	bash tools/setup.sh
@@ -21,8 +21,32 @@ sizing:
 unit_array:
 	$(PYTHON) sizing/write_unit_array.py --out cells/unit_array.spice
 
+# the drawn blocks, then the macro's floorplan with its bus table
 layout:
 	$(PYTHON) layout/unit_array.py
+	$(PYTHON) layout/pad_network.py
+	$(PYTHON) layout/esd_clamp.py
+	$(MAKE) -s floorplan
+
+# placement, buses and the bus table of cells/jundac.spice
+floorplan:
+	$(PYTHON) layout/jundac.py
+
+# the kit's DRC deck on the floorplan with every drawn block in it, outside
+# CI; density rules are left out, as in the blocks' own runs
+DRC_MACRO = build/drc/jundac
+drc-macro: layout
+	rm -rf $(DRC_MACRO) && mkdir -p $(DRC_MACRO)
+	$(PYTHON_EXE) $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py --path=build/gds/jundac.gds \
+		--topcell=jundac --run_dir=$(DRC_MACRO) --mp=1 --no_density
+
+# Magic's netlists of the ESD blocks with their parallel fingers merged, which
+# every bench simulates (extracted = ... in their configurations)
+extract: layout
+	signoff extract -D extraction= signoff/pad_network.toml pad_network
+	$(PYTHON) tools/merge_fingers.py build/extracted/pad_network.spice build/extracted/pad_network.merged.spice
+	signoff extract -D extraction= signoff/esd_clamp.toml esd_clamp
+	$(PYTHON) tools/merge_fingers.py build/extracted/esd_clamp.spice build/extracted/esd_clamp.merged.spice
 
 model:
 	mkdir -p build/model
@@ -43,6 +67,10 @@ HBM_CONDITIONS = --corner ss --at hbm_kv=4 --at temp=85
 
 plots: layout
 	klayout -zz -r doc/plots/unit_array.py
+	klayout -zz -r doc/plots/pad_network.py
+	klayout -zz -r doc/plots/esd_clamp.py
+	$(PYTHON) doc/plots/jundac.py
+	$(PLOT_PYTHON) doc/plots/tlp.py --runs build/signoff --out doc/plots/tlp.png
 	mkdir -p $(PLOTS)
 	$(PLOT_SIM) linearity --corner $(LINEARITY_CORNER) --samples $(LINEARITY_SAMPLE) --out $(PLOTS)/linearity -j 2
 	$(PLOT_PYTHON) doc/plots/linearity.py --runs $(PLOTS)/linearity --corner $(LINEARITY_CORNER) \
@@ -77,16 +105,19 @@ test: logic
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) -s -C rtl bench
 
-# both configurations run whole, and either one failing fails the target
-signoff: logic layout
+# Every configuration runs whole, and any one failing fails the target. Eight
+# linearity runs took 98 s at -j 8 against 162 s at -j 4 on 8 cores, so the
+# run takes every core.
+CONFIGURATIONS = unit_array pad_network esd_clamp jundac
+SIGNOFF_JOBS ?= $(shell nproc)
+signoff: logic extract
 	status=0; \
-	signoff run signoff/unit_array.toml || status=1; \
-	signoff run signoff/jundac.toml || status=1; \
+	for name in $(CONFIGURATIONS); do signoff run signoff/$$name.toml -j $(SIGNOFF_JOBS) || status=1; done; \
 	exit $$status
 
 # crossings of the ranges that the locked corners leave out, outside CI
 CROSSINGS = build/crossings
-CROSSING_NAMES = ss_high_cold ss_high_hot ff_low_cold ff_low_hot ff_wcs_hot ss_bcs_hot
+CROSSING_NAMES = ss_high_cold ss_high_hot ff_low_cold ff_low_hot ff_wcs_hot ss_bcs_hot tt ss ff
 crossing_command = $(strip signoff sim benches/crossings.toml $(2) --corner $(1) $(3) --out $(CROSSINGS)/$(1)/sim -j 2)
 
 # a failed run is written down and the next one goes on, so that the record shows every crossing
@@ -97,7 +128,8 @@ define crossing
 	sed -n '/^row /p' $(CROSSINGS)/$(1)/log
 endef
 
-# rows with their own temperature or AVDD get the crossing's through --at
+# rows with their own temperature or AVDD get the crossing's through --at. The
+# sign-off corners run the pin matrix, whose 4 kV rows live in the crossings only.
 crossings:
 	mkdir -p $(CROSSINGS)
 	sh tools/crossing_state.sh > $(CROSSINGS)/revision
@@ -106,7 +138,10 @@ crossings:
 	$(call crossing,ff_low_cold,level_shifter leakage clamp_idle clamp_powerup sequencing,--at vdd=3.0 --at temp=-40)
 	$(call crossing,ff_low_hot,level_shifter leakage clamp_idle clamp_powerup sequencing,--at vdd=3.0 --at temp=85)
 	$(call crossing,ff_wcs_hot,clamp_powerup)
-	$(call crossing,ss_bcs_hot,hbm,--at temp=85)
+	$(call crossing,ss_bcs_hot,hbm matrix,--at temp=85)
+	$(call crossing,tt,matrix)
+	$(call crossing,ss,matrix)
+	$(call crossing,ff,matrix)
 	sh tools/crossing_state.sh $(CROSSINGS)/revision > $(CROSSINGS)/revision.end
 	$(PYTHON) -m measure.crossings --config benches/crossings.toml \
 		--revision $(CROSSINGS)/revision --revision-end $(CROSSINGS)/revision.end --out doc/crossings.rst \

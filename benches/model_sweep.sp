@@ -6,8 +6,6 @@
 
 vavdd AVDD 0 {vdd}
 vdvdd DVDD 0 {dvdd}
-vstep STEP 0 0
-vgroup GROUP 0 0
 
 * every term, then each term alone, then none
 ndut AVDD 0 DVDD 0 IREF PAD SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 jundac_fit

@@ -7,8 +7,6 @@
 vavdd AVDD 0 {vdd}
 vdvdd DVDD 0 {dvdd}
 iref IREF 0 31.37u
-vstep STEP 0 0
-vgroup GROUP 0 0
 
 xdut AVDD 0 DVDD 0 IREF OUT SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 jundac
 vpad OUT PAD 0
@@ -27,13 +25,17 @@ set num_threads=1
 option klu
 save i(vpad) v(code) v(group) v(pad) v(xdut.core) v(iref) v(avdd)
 
-* every code into the load
-dc vstep 0 255 1
-let code = v(code)
-let ipad = i(vpad)
-let vpad = v(pad)
-let vcore = v(xdut.core)
-let vref = v(avdd) - v(iref)
+* every code into the load, settled as in benches/linearity.sp
+option maxord=1 trtol=1e9
+tran 1u 256u 0 1u
+linearize v(code) i(vpad) v(pad) v(xdut.core) v(iref) v(avdd)
+set settled = $curplot
+setplot new
+let code = {$settled}.v(code)[1,256]
+let ipad = {$settled}.i(vpad)[1,256]
+let vpad = {$settled}.v(pad)[1,256]
+let vcore = {$settled}.v(xdut.core)[1,256]
+let vref = {$settled}.v(avdd)[1,256] - {$settled}.v(iref)[1,256]
 write model_sweep.raw code ipad vpad vcore vref
 
 * pad held: code 0 at three pad voltages, then each group alone at two

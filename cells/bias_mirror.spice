@@ -12,8 +12,10 @@ xr7 SREF IREF AVDD AVDD sg13_hv_pmos w=5.8u l=4.7u ad=1.972p as=1.972p pd=12.28u
 * same density as the array cascodes, so SREF sits where the array sources sit
 xrc IREF VBC SREF AVDD sg13_hv_pmos w=4.5u l=0.5u m=8 ad=1.53p as=1.53p pd=9.68u ps=9.68u
 
-* gate line filter, 10 kohm and 2 pF, keeps switching kickback off VBP; the
-* resistor sits in an n-well at AVDD, which also keeps its body bias small
+* gate line filter against switching kickback. The rppd is 10 squares, about
+* 2.6 kohm. In series with the reference's 1/gm of about 7 kohm it loads VBP
+* with the 2 pF and the array's gates, for a time constant of 0.28 us at tt
+* (bias_filter bench). The body at AVDD keeps its bias small.
 xrf IREF VBP AVDD rppd w=1u l=10u
 xcf VBP AVDD cap_cmim w=36u l=36u
 

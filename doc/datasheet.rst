@@ -84,10 +84,14 @@ DVDD 1.32 V, 85 C, bcs passives), unless a row sets its own supply or
 temperature. Rows with samples take the worst of that many fixed-seed
 mismatch samples at every corner.
 
-Each DAC bench simulates the Magic extraction of the drawn unit array
-(capacitance only) with every other block from its schematic, which the
-tables call "extracted array". The clamp and level shifter benches hold
-their block alone from its schematic. The model bench compares the fitted
+Each DAC bench simulates the drawn blocks from their layouts: the Magic
+extraction of the unit array (capacitance only), and Magic's netlists of the
+pad network and the clamp with identical parallel fingers merged
+(``make extract``). The bias mirror, the cascode switches and the level
+shifters are simulated from their schematics, with the supply and pad buses
+of the floorplan as the kit's Rparasitic. The tables call this "extracted
+blocks". The clamp benches hold the extracted clamp alone, and the level
+shifter bench its schematic. The model bench compares the fitted
 Verilog-A model with the transistors of the same instance and sample, and
 the spectrum bench clocks the fitted model. The flow bench times the routed
 logic, and the logic bench runs the RTL. A row marked stretch is printed and
@@ -152,8 +156,26 @@ model, plus the junctions and gates of every block on AVDD
 silicon is somewhat larger than in these runs, which lowers the first
 nanosecond's AVDD rise.
 
+The matrix bench stresses the pins as JEDEC JS-001 does: PAD positive and
+negative to AVSS and to AVDD, and AVDD positive and negative to AVSS, each
+with the fast-edge tester at 2 kV, -40 C and 85 C of every corner. The pin
+matrix table gives, for each stress, the largest magnitude over every corner
+and temperature of AVDD - AVSS at the core, of CORE against AVSS, AVDD and
+the switch gates, and PAD against both pins with its sign. Project rows hold
+the four core figures under 5.0 V. The same stresses at 4 kV are run outside
+CI by ``make crossings`` (doc/crossings.rst), where CORE - AVSS and CORE -
+AVDD pass 5.0 V.
+
+.. image:: plots/tlp.png
+
+Each ESD block alone meets a transmission-line-pulse row in its own sign-off
+run: PAD - AVDD of the pad network at most 3.0 V and AVDD - AVSS of the
+clamp at most 4.0 V at 1.33 A, the 2 kV peak current, with 100 ns pulses
+and 2 ns edges. The TLP table above gives every point of those runs.
+
 The discharge figures come from compact models without snapback or
-self-heating. doc/esd.rst describes the clamp and the testers.
+self-heating. doc/esd.rst describes the clamp, the drawn blocks, the buses
+and the testers.
 
 Power and logic
 ---------------
@@ -182,17 +204,17 @@ CI, and each plot names its run.
 .. image:: plots/linearity.png
 
 INL and DNL against code at ss, mismatch sample 2, the worst sample of the
-dnl row (linearity bench, extracted array).
+dnl row (linearity bench, extracted blocks).
 
 .. image:: plots/settling.png
 
 Full-scale step, rising and falling, at the corner with the slowest
-settling (settling bench, extracted array).
+settling (settling bench, extracted blocks).
 
 .. image:: plots/hbm.png
 
 AVDD, PAD and CORE over the 4 kV discharge at ss, 85 C, with the tester that
-gave the higher AVDD peak (hbm bench, extracted array).
+gave the higher AVDD peak (hbm bench, extracted blocks).
 
 .. image:: plots/spectrum.png
 
@@ -201,6 +223,20 @@ Spectrum of the model fitted at tt without mismatch (spectrum bench).
 .. image:: plots/unit_array.png
 
 The drawn unit array (layout/unit_array.py).
+
+.. image:: plots/pad_network.png
+
+The drawn pad network (layout/pad_network.py): the primary NMOS below, the
+primary PMOS in its n-well above, the secondaries and the rppd at the top.
+
+.. image:: plots/esd_clamp.png
+
+The drawn clamp (layout/esd_clamp.py): the clamp NMOS in four rows below,
+the inverters above it, and the capacitors and resistors at the top.
+
+.. image:: plots/jundac.png
+
+The floorplan with its TopMetal buses (layout/jundac.py).
 
 Not covered
 -----------

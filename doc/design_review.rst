@@ -242,3 +242,132 @@ model, the flow and the datasheet.
        resolves 0.02 ns on its edge.
      - hbm tester rows, which hold both testers.
      - yes
+   * - 22
+     - Power-down with EN low and DVDD up, 3.6 V, 85 C: each shifter's
+       DVDD-absent keeper draws about 0.8 uA while DVDD is up, 10 to 13 uA
+       for 13 shifters, so a 0.1 uA standby row cannot hold.
+     - serious
+     - One DVDD-absent detector shared by every shifter. Standby row at most
+       1.5 uA, with its terms listed.
+     - Standby bench at 3.6 V, 85 C, every corner. Belongs to the power-down
+       mode, which is not built yet.
+     - no
+   * - 23
+     - EN low while the bench still sinks 31.37 uA from IREF: AVDD feeds the
+       sink through the pull-up that turns VBP off, or IREF is pulled below
+       AVSS.
+     - serious
+     - EN low also shunts IREF to AVSS through an NMOS. The standby row counts
+       AVDD and DVDD, and the bench prints the IREF pin voltage.
+     - Standby bench. Belongs to the power-down mode.
+     - no
+   * - 24
+     - Wake-up: only the 31.37 uA sink moves the charge on VBP (255 gates and
+       the filter), then the line settles with its time constant, about
+       1.7 us to 0.5 LSB. A 1 us row fails at every corner.
+     - serious
+     - Wake-up row at most 3 us, with this arithmetic in the design notes.
+     - Wake-up bench, EN rising at full scale, every corner. Belongs to the
+       power-down mode. The time constant itself, 0.28 us at tt, is the
+       recorded row ``bias_filter_tau``.
+     - partly
+   * - 25
+     - A transient staircase costs about 2 s a code on this circuit, and the
+       pin matrix adds about 60 fast-tester transients to the run.
+     - serious
+     - Any new sweep is timed on 32 codes against the DC sweep before it is
+       adopted. The whole ``.ci/run`` at most 35 minutes on 8 cores and
+       under 100 on 2.
+     - ``doc/failures/linearity_sweep.rst`` holds the 32-code timings and the
+       agreement runs. README CPU table of the clean-clone run.
+     - yes
+   * - 26
+     - Once the pad network is drawn, each drawn finger is one device and the
+       junction model's IMAX applies per device, so fewer, wider fingers add
+       several hundred mV to PAD.
+     - major
+     - The drawn diodes keep the schematic's copy counts at its widths. Both
+       ESD blocks are signed off on Magic's netlist with identical parallel
+       fingers merged into one instance with m (``tools/merge_fingers.py``).
+     - ``tlp_pad`` and ``tlp_clamp`` rows on the merged extractions, against
+       the schematic and, at tt, the unmerged extraction (doc/esd.rst). Every
+       DAC bench simulates the merged extractions.
+     - yes
+   * - 27
+     - Plain resistors for the buses are ideal elements, which LVS refuses,
+       and a capacitance-only extraction of a drawn top would merge the
+       supply pieces, so the bus drop would vanish from the benches.
+     - major
+     - Buses are the kit's Rparasitic at the printed typical values in
+       cells/jundac.spice. The drawn top will keep pad-side and clamp-side
+       supply pieces as separate ports.
+     - Bus table of ``make floorplan``. hbm at ss, 85 C with and without the
+       buses (doc/esd.rst). The drawn top belongs to the macro assembly.
+     - partly
+   * - 28
+     - The plan quoted the kit's high-corner TopMetal sheet resistances as
+       typical.
+     - minor
+     - The floorplan script prints typical and high values, and the budgets
+       are checked at the high corner.
+     - ``make floorplan``
+     - yes
+   * - 29
+     - Linearity on 16 mismatch samples of a seed that sign-off never draws.
+     - none
+     - None needed, since the figures stay within the locked rows.
+     - The review's own run (worst DNL 0.099 LSB, INL 0.077 LSB at ss).
+     - no
+   * - 30
+     - JS-001 pin matrix at 2 kV: PAD- to AVDD put 4.59 V between CORE and a
+       switch gate, the clamp's voltage plus the secondary NMOS diode's drop.
+     - major
+     - Rows of the project's own for all six stresses at 2 kV, 4 kV as
+       stretch rows. The secondary NMOS grew from 100 to 400 um, which brings
+       that stress to 4.02 V at ss, 85 C.
+     - ``matrix`` bench rows ``matrix_*`` at every corner, -40 C and 85 C.
+     - yes
+   * - 31
+     - The bias filter's comment gave 10 kohm for an rppd of 10 squares,
+       about 2.6 kohm.
+     - minor
+     - Comment corrected, size kept. The filter's time constant comes from a
+       run.
+     - ``bias_filter`` bench, recorded row ``bias_filter_tau``.
+     - yes
+   * - 32
+     - The clamp releases in steps late in the discharge.
+     - minor
+     - doc/esd.rst describes the release at each stress of the matrix.
+     - ``matrix`` prints the late peak of AVDD - AVSS at the core and its
+       time. doc/esd.rst.
+     - yes
+   * - 33
+     - AVDD- to AVSS runs through the clamp NMOS's drain junction at about
+       three times IMAX per schematic copy.
+     - minor
+     - The drawn clamp has 800 fingers, four times the schematic's copies,
+       so each carries under IMAX at 2 kV.
+     - ``matrix`` stress 6 on the merged extraction of the clamp.
+     - yes
+   * - 34
+     - The clean-clone run took 61 minutes on 8 cores, most of it in the 60
+       linearity sweeps.
+     - major
+     - Finding 25's budget.
+     - README CPU table.
+     - yes
+   * - 35
+     - With DVDD at 0 the model's switch states sit at one half, so it draws
+       half scale where the transistors steer every group to AVSS.
+     - minor
+     - The model follows EN and DVDD.
+     - Model bench with DVDD at 0 and EN low. Belongs to the power-down mode.
+     - no
+   * - 36
+     - The flow's slow and fast corners time one extraction, not the kit's
+       high and low RC, and the fast-corner hold slack is 0.134 ns.
+     - minor
+     - Taken up with the logic's EN register.
+     - Flow bench. Belongs to the power-down mode's logic change.
+     - no

@@ -26,12 +26,95 @@ Pad network
      - 20 um by 11.3 um, 150 ohm at tt
      - limits the current into the secondary pair, and carries 2 mA DC at
        0.1 mA/um
-   * - Secondary pair at CORE
-     - 100 um each, 100 copies
-     - clamps CORE to the rails
+   * - Secondary PMOS at CORE, drain at CORE, the rest at AVDD
+     - 100 um at L 1 um, 100 copies
+     - clamps CORE to AVDD
+   * - Secondary NMOS at CORE, drain at CORE, the rest at AVSS
+     - 400 um at L 1 um, 400 copies
+     - clamps CORE to AVSS, sized for the PAD-to-AVDD stress (see the pin
+       matrix below)
 
 Every diode is split with ``m`` on the kit device so that no copy passes the
 PSP junction current limit (2.0 mA NMOS, 2.45 mA PMOS) at a 4 kV peak.
+
+Drawn blocks
+------------
+
+Both blocks are drawn by gdstk scripts on the kit's layers
+(``layout/pad_network.py`` and ``layout/esd_clamp.py``) and bring AVDD, AVSS
+and, for the pad network, PAD up to labelled Metal5 straps across the whole
+block, each under 30 um wide so that it needs no slits.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Outline
+     - Devices as drawn
+   * - pad_network
+     - 197.8 um by 131.0 um
+     - 2000 PMOS fingers of 2 um and 1500 NMOS fingers of 1 um, each array
+       in its own guard ring (n+ tap ring at AVDD in the n-well, p+ ring at
+       AVSS), 22 Metal3 and Metal4 columns alternating PAD and the supply,
+       the rppd, and 100 PMOS and 400 NMOS secondary fingers of 1 um
+   * - esd_clamp
+     - 181.4 um by 127.8 um
+     - 800 clamp fingers of 5 um at L 0.5 um in four rows with a substrate
+       tap under every source bus, the three inverters, the capacitors on
+       TopMetal1 and MIM, and the detector and bleeder resistors drawn as
+       straight segments
+
+Every drawn gate finger is one device in Magic's netlist, so the drawn
+blocks keep at least the schematic's copy counts at its finger widths and no
+finger passes IMAX. The clamp has four drawn fingers per schematic copy,
+which also keeps its drain junction under IMAX in the AVDD-negative stress.
+Both blocks are signed off, and every DAC bench simulates them, on Magic's
+netlist after ``tools/merge_fingers.py`` has merged identical parallel
+fingers into one instance with ``m`` equal to their count and their mean
+drawn junction areas and perimeters (``make extract``: 4001 pad network
+devices into 5, 1014 clamp devices into 28). The resistors of the clamp are
+written straight in the schematic, with the kit's effective length of the
+bent originals (266 kohm either way in a plain ngspice run).
+
+Each block has its own configuration with the three corners of the lock and
+a transmission-line-pulse row: 100 ns current pulses with 2 ns edges, the
+voltage averaged from 70 to 90 ns. On the first drawn revision of the pad
+network (100 secondary NMOS fingers) the merged netlist gave 2.5102 V at
+1.33 A and 3.9982 V at 2.67 A at tt, against 2.5101 V and 3.9981 V from the
+unmerged netlist with one device a finger, so merging moves nothing that
+the rows read.
+
+.. list-table:: TLP, ``signoff run signoff/pad_network.toml`` and ``signoff/esd_clamp.toml``, extracted
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss
+     - ff
+   * - pad network, PAD - AVDD at 1.33 A (V)
+     - 3.0
+     - 2.510
+     - 2.516
+     - 2.482
+   * - pad network, PAD - AVDD at 2.67 A (V)
+     - none
+     - 3.998
+     - 4.022
+     - 3.983
+   * - clamp, AVDD - AVSS at 1.33 A (V)
+     - 4.0
+     - 2.561
+     - 2.565
+     - 2.562
+   * - clamp, AVDD - AVSS at 2.67 A (V)
+     - none
+     - 3.961
+     - 4.061
+     - 3.900
+
+The datasheet's TLP table and ``doc/plots/tlp.png`` give every point of the
+last whole run.
 
 Clamp
 -----
@@ -54,6 +137,153 @@ AVDD add to it.
 The discharge figures come from compact models without snapback or
 self-heating. The RC and trip-point figures of this section come from plain
 ngspice runs of the clamp schematic during design.
+
+Floorplan and buses
+-------------------
+
+``layout/jundac.py`` (``make floorplan``) places the three drawn blocks,
+outlines the bias mirror, the cascode switches with their level shifters and
+the logic, and draws the AVDD, AVSS and PAD buses. Each bus is a TopMetal2
+bar over its net's Metal5 straps in the pad network, and each block strap
+reaches its bar through TopMetal1 strips with TopVia1 arrays onto the strap
+and TopVia2 arrays into the bar. Every bar and strip is at most 29 um wide,
+so that no TopMetal needs slits. The clamp sits 60 um higher than the pad
+network, so that its AVDD strap lies under the AVDD bar and the TopMetal1
+strip of its AVSS strap stays clear of its TopMetal1 capacitor plates. The
+kit's KLayout deck finds no violation in build/gds/jundac.gds with every
+drawn block in it (``make drc-macro``, density rules left out as in the
+blocks' own runs).
+
+.. image:: plots/jundac.png
+   :width: 480
+
+The script prints each segment's resistance from the drawn squares and cuts,
+with the sheet and cut values of the kit's Magic extraction rules (TopMetal1
+18 and 21 mohm/sq, TopMetal2 11 and 15 mohm/sq, TopVia1 2.2 and 4.0 ohm,
+TopVia2 1.1 and 2.2 ohm a cut, typical and high). A tap draws its current
+evenly along its length, which counts as a third of that length on the bar.
+
+.. list-table:: ``make floorplan``
+   :header-rows: 1
+
+   * - Segment
+     - Instance in cells/jundac.spice
+     - Typical (ohm)
+     - High (ohm)
+     - Budget (ohm)
+   * - AVDD pin to AVDD_CL
+     - xbusvdd
+     - 0.0366
+     - 0.0514
+     - none
+   * - AVDD_CL to AVDD_PD
+     - xbusvpd
+     - 0.0404
+     - 0.0569
+     - 0.10
+   * - AVSS_CL to AVSS pin
+     - xbusscl
+     - 0.0264
+     - 0.0339
+     - 0.10
+   * - AVSS_PD to AVSS pin
+     - xbusspd
+     - 0.0580
+     - 0.0792
+     - 0.10
+   * - PAD pin to PAD_D
+     - xbuspad
+     - 0.0312
+     - 0.0434
+     - 0.05
+
+cells/jundac.spice carries these segments as the kit's Rparasitic at the
+typical values. The kit gives Rparasitic a temperature coefficient and the
+same value at every process corner, so the benches see the typical values
+scaled with temperature, not the high column. The core takes its supplies at
+the clamp (AVDD_CL, AVSS_CL), and the pad network its own at AVDD_PD and
+AVSS_PD. With the buses, the AVDD pin peak at ss, 85 C rises from 2.93 to
+2.97 V at 2 kV and from 4.58 to 4.67 V at 4 kV, and PAD from 5.47 to 5.63 V
+and from 8.71 to 9.02 V (mid tester, ``signoff sim signoff/jundac.toml hbm
+--corner ss --at hbm_kv=2,4 --at temp=85`` against the same with every bus
+segment at 1 uohm).
+
+JS-001 pin matrix
+-----------------
+
+The ``matrix`` bench zaps one pin of the unpowered macro with the fast-edge
+tester, returned through the other named pin with the third supply floating.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stress
+     - Stressed pin
+     - Return
+     - Path
+   * - 1
+     - PAD positive
+     - AVSS
+     - primary PMOS into AVDD, then the clamp
+   * - 2
+     - PAD negative
+     - AVSS
+     - primary NMOS
+   * - 3
+     - PAD positive
+     - AVDD
+     - primary PMOS
+   * - 4
+     - PAD negative
+     - AVDD
+     - the clamp from AVDD to AVSS, then the primary NMOS
+   * - 5
+     - AVDD positive
+     - AVSS
+     - the clamp
+   * - 6
+     - AVDD negative
+     - AVSS
+     - the clamp NMOS's drain junction
+
+Each run prints the largest magnitude over the 3.2 us record of AVDD - AVSS
+at the core (``rail_peak_v``), of CORE against AVSS, AVDD and the twelve
+switch gates SW0 to SW11 whose devices reach CORE, the late peak of AVDD -
+AVSS after 0.5 us, and PAD against both pins with its sign. Rows of the
+project's own hold the four core figures under 5.0 V at 2 kV at every corner
+and at -40 C and 85 C, and the same at 4 kV as stretch rows. The tester rows
+hold the matrix's tester too, in magnitude for the negative stresses.
+
+With the first drawn revision, PAD negative to AVDD put 4.58 V between CORE
+and the switch gates at ss, 85 C, 2 kV: the clamp's 2.87 V plus 1.71 V
+across the 100 um secondary NMOS, which carried the 18 mA that R_s let
+through from a PAD 4.4 V below AVSS. That left 0.42 V to the 5.0 V row. The
+secondary NMOS now has 400 fingers, and the same stress gives 4.02 V, 1.14 V
+of it across the secondary (``signoff sim signoff/jundac.toml matrix
+--corner ss --at hbm_kv=2 --at stress=4 --at temp=85``). The trade is
+junction capacitance and leakage on CORE and 9.5 um of block height. The
+zero-code, settling and linearity rows of the last whole run stay met, with
+the figures that the datasheet lists. R_s was left at 150 ohm, because a
+larger R_s costs headroom at 3.0 V, and the clamp at 4000 um.
+
+At 2 kV, ss, 85 C, the largest figures are AVDD - AVSS 2.88 V (stress 5),
+CORE - AVSS 3.62 V (stress 1) and CORE - AVDD and CORE - SW 4.02 V (stress 4).
+At 4 kV the same conditions give 4.48 V, 5.29 V and 6.01 V: the last two
+miss the stretch bound, and the datasheet lists them.
+
+Release of the clamp
+--------------------
+
+After the tester's peak the clamp stays fully on while the detector holds
+its input low, then releases in one step. At ss, 85 C, 2 kV, AVDD - AVSS at
+the core climbs from 0.78 V to about 1.1 V within 30 ns at 0.79 us and peaks
+at 1.39 V while the chain turns the clamp partly on again, for stresses 1, 4
+and 5 alike. At 4 kV the late peak is 1.61 to 1.63 V at 0.93 us for the same
+three stresses. The AVDD-positive stress, which has no diode drop in its
+path, releases exactly like the PAD stresses, because the release is set by
+the detector and the tester's remaining current, not by the path. Stresses
+2, 3 and 6 do not run through the clamp's channel and show no step. These
+figures come from the matrix runs above (``--at stress=1,4,5``).
 
 Gate capacitor trade
 --------------------
@@ -166,8 +396,11 @@ mid-window transient it replaced.
 Measured figures
 ----------------
 
-Schematic figures of the clamp and the pad network, with the extracted unit
-array, from ``signoff sim signoff/jundac.toml hbm --corner tt`` (and
+The tables of this section were measured before the pad network and the
+clamp were drawn, on their schematics without the buses, and were not
+repeated. The datasheet's generated tables hold the figures of the last
+whole run. Schematic figures of the clamp and the pad network, with the
+extracted unit array, from ``signoff sim signoff/jundac.toml hbm --corner tt`` (and
 ``--corner ss``, ``--corner ff``) and ``signoff sim benches/crossings.toml
 hbm --corner ss_bcs_hot`` (ss transistors against bcs passives). Where a
 cell holds two values, the first is the mid tester and the second the fast

@@ -4,23 +4,10 @@ import pathlib
 
 import gdstk
 
-OUT = pathlib.Path(__file__).resolve().parent.parent / "build" / "gds" / "unit_array.gds"
+from layers import (ACTIV, CONT, GATPOLY, METAL1, METAL2, METAL3, METAL3_PIN, METAL4, NWELL, PSD,
+                    THICK_OXIDE, VIA1, VIA2, VIA3)
 
-# kit layers (layer, datatype)
-ACTIV = (1, 0)
-GATPOLY = (5, 0)
-CONT = (6, 0)
-METAL1 = (8, 0)
-PSD = (14, 0)
-VIA1 = (19, 0)
-METAL2 = (10, 0)
-VIA2 = (29, 0)
-METAL3 = (30, 0)
-METAL3_PIN = (30, 2)
-VIA3 = (49, 0)
-METAL4 = (50, 0)
-NWELL = (31, 0)
-THICK_OXIDE = (44, 0)
+OUT = pathlib.Path(__file__).resolve().parent.parent / "build" / "gds" / "unit_array.gds"
 
 # unit device, sg13_hv_pmos W 5.8 um, L 4.7 um, one finger
 WIDTH = 5.8

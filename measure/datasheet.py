@@ -6,25 +6,34 @@ import sys
 from pathlib import Path
 
 from .crossings import read_configuration, read_log, table
+from .discharge import STRESSES
 from .errors import MeasurementError
 
 VALUE_COLUMNS = ["row", "where", "value", "unit", "netlist"]
 FIGURE_LINE = re.compile(r"^([A-Za-z_]\w*) = (\S+)$")
 HBM_FOLDER = re.compile(r"^(?P<corner>[a-z]+)_hbm_kv_(?P<kv>\d+)_temp_(?P<temp>-?\d+)$")
+MATRIX_FOLDER = re.compile(r"^(?P<corner>[a-z]+)_hbm_kv_(?P<kv>\d+)(\.0)?_stress_(?P<stress>\d+)(\.0)?_temp_(?P<temp>-?\d+)(\.0)?$")
+
+# pin-matrix figures in magnitude, then PAD with its sign
+MATRIX_MAGNITUDES = [("rail_peak_v", "AVDD - AVSS"), ("core_avss_peak_v", "CORE - AVSS"),
+                     ("core_avdd_peak_v", "CORE - AVDD"), ("core_gate_peak_v", "CORE - SW")]
+MATRIX_SIGNED = [("pad_avss_peak_v", "PAD - AVSS"), ("pad_avdd_peak_v", "PAD - AVDD")]
 
 # what each bench simulates, for the table's last column
 SOURCES = {
-    "linearity": "extracted array",
-    "settling": "extracted array",
-    "function": "extracted array",
-    "leakage": "extracted array",
-    "power": "extracted array",
-    "hbm": "extracted array",
-    "sequencing": "extracted array",
-    "model": "model and extracted array",
+    "linearity": "extracted blocks",
+    "settling": "extracted blocks",
+    "function": "extracted blocks",
+    "leakage": "extracted blocks",
+    "power": "extracted blocks",
+    "hbm": "extracted blocks",
+    "matrix": "extracted blocks",
+    "bias_filter": "extracted array",
+    "sequencing": "extracted blocks",
+    "model": "model and extracted blocks",
     "spectrum": "model",
-    "clamp_idle": "schematic",
-    "clamp_powerup": "schematic",
+    "clamp_idle": "extracted clamp",
+    "clamp_powerup": "extracted clamp",
     "level_shifter": "schematic",
     "logic": "RTL",
     "flow": "routed logic",
@@ -146,6 +155,77 @@ def discharge_table(folder):
     return table(header, [[kv, corner, temp, tester, *peaks] for (corner, kv, temp, tester), peaks in runs])
 
 
+def matrix_table(folder):
+    """Worst of every corner and temperature for each stress: core figures in magnitude, PAD signed."""
+    stresses = {}
+    for run in sorted(Path(folder).glob("*")):
+        match = MATRIX_FOLDER.match(run.name)
+        if not match:
+            continue
+        key = (int(match["kv"]), int(match["stress"]))
+        if key[1] not in STRESSES:
+            raise MeasurementError(f"{run.name}: stress {key[1]} is not one of the pin matrix")
+        figures = read_figures(run / "post.log")
+        found = stresses.setdefault(key, {})
+        for name, _ in MATRIX_MAGNITUDES:
+            value = abs(figure(figures, name, run / "post.log"))
+            found[name] = max(found.get(name, 0.0), value)
+        for name, _ in MATRIX_SIGNED:
+            value = figure(figures, name, run / "post.log")
+            if abs(value) > abs(found.get(name, 0.0)):
+                found[name] = value
+    if not stresses:
+        raise MeasurementError(f"{folder} holds no pin-matrix runs")
+    lines = []
+    for (kv, stress), found in sorted(stresses.items()):
+        pin, back, polarity = STRESSES[stress]
+        label = f"{pin}{'+' if polarity > 0 else '-'} to {back}"
+        lines.append([kv, label, *(value_text(found[name]) for name, _ in MATRIX_MAGNITUDES + MATRIX_SIGNED)])
+    header = ["kV", "Stress", *(f"{title} (V)" for _, title in MATRIX_MAGNITUDES + MATRIX_SIGNED)]
+    return table(header, lines)
+
+
+TLP_CORNERS = ("tt", "ss", "ff")
+
+
+def tlp_points(folder):
+    """I-V points of a TLP bench at each corner: {corner: [(amps, volts), ...]} in order of current."""
+    curves = {}
+    for corner in TLP_CORNERS:
+        path = Path(folder) / corner / "run.log"
+        figures = read_figures(path)
+        points = []
+        index = 0
+        while f"iv_i_{index}" in figures:
+            points.append((figure(figures, f"iv_i_{index}", path), figure(figures, f"iv_v_{index}", path)))
+            index += 1
+        if len(points) < 2:
+            raise MeasurementError(f"{path} prints fewer than two I-V points")
+        if any(b[0] <= a[0] for a, b in zip(points, points[1:])):
+            raise MeasurementError(f"{path}: the I-V currents do not rise")
+        curves[corner] = points
+    return curves
+
+
+def tlp_table(pad_folder, clamp_folder):
+    """Voltage of each block at each TLP current and corner."""
+    blocks = [tlp_points(pad_folder), tlp_points(clamp_folder)]
+    currents = [amps for amps, _ in blocks[0]["tt"]]
+    lines = []
+    for index, amps in enumerate(currents):
+        values = []
+        for curves in blocks:
+            for corner in TLP_CORNERS:
+                points = curves[corner]
+                if index >= len(points) or abs(points[index][0] - amps) > 1e-9:
+                    raise MeasurementError(f"the TLP runs do not share the current {amps:g} A")
+                values.append(value_text(points[index][1]))
+        lines.append([value_text(amps), *values])
+    header = ["Current (A)", *(f"PAD - AVDD, {corner} (V)" for corner in TLP_CORNERS),
+              *(f"AVDD - AVSS, {corner} (V)" for corner in TLP_CORNERS)]
+    return table(header, lines)
+
+
 SPLIT_COLUMNS = ["sweep", "inl_lsb", "dnl_lsb", "fullscale_ma"]
 SPLIT_SWEEPS = [("transistors", "transistors"), ("full", "model"), ("mismatch", "unit mismatch alone"),
                 ("resistance", "output resistance alone"), ("leakage", "pad leakage alone")]
@@ -205,17 +285,20 @@ def render_worst_split(run, configuration, root, split_run):
     return "\n".join(lines + split_table(folders)) + "\n"
 
 
-def render(run, configuration, limits, root):
+def render(run, configuration, limits, root, pad_run, clamp_run):
     specs = read_configuration(configuration, root)["spec"]
     locked_names = {spec["name"] for spec in read_configuration(limits, root)["spec"]}
     values = read_values(Path(run) / "spec" / "values.csv")
     locked = [spec for spec in specs if spec["name"] in locked_names]
     own = [spec for spec in specs if spec["name"] not in locked_names]
 
-    lines = [f".. generated by measure/datasheet.py from {run}; do not edit", ""]
+    lines = [f".. generated by measure/datasheet.py from {run}, {pad_run} and {clamp_run}; do not edit", ""]
     lines += ["Specification rows", "^^^^^^^^^^^^^^^^^^", ""] + rows_table(locked, values) + [""]
     lines += ["Project rows", "^^^^^^^^^^^^", ""] + rows_table(own, values) + [""]
     lines += ["Discharge peaks", "^^^^^^^^^^^^^^^", ""] + discharge_table(Path(run) / "spec" / "hbm") + [""]
+    lines += ["Pin matrix", "^^^^^^^^^^", ""] + matrix_table(Path(run) / "spec" / "matrix") + [""]
+    lines += ["Transmission line pulses", "^^^^^^^^^^^^^^^^^^^^^^^^", ""]
+    lines += tlp_table(Path(pad_run) / "spec" / "tlp_pad", Path(clamp_run) / "spec" / "tlp_clamp") + [""]
 
     samples = model_samples(run)
     lines += ["INL and DNL split at tt", "^^^^^^^^^^^^^^^^^^^^^^^", ""] + split_table([(path.name.replace("_", " "), path) for path in samples]) + [""]
@@ -251,6 +334,8 @@ def main(argv=None):
     parser.add_argument("--config", default="signoff/jundac.toml")
     parser.add_argument("--limits", default="signoff/jundac.limits.toml")
     parser.add_argument("--root", default=".")
+    parser.add_argument("--pad-run", default="build/signoff/pad_network", help="whole signoff run of the pad network")
+    parser.add_argument("--clamp-run", default="build/signoff/esd_clamp", help="whole signoff run of the clamp")
     parser.add_argument("--split-run", help="signoff sim of the model bench that holds the worst dnl and inl samples; "
                         "with it, only the split at those samples is written")
     parser.add_argument("--out", required=True)
@@ -259,7 +344,8 @@ def main(argv=None):
         if arguments.split_run:
             text = render_worst_split(arguments.run, arguments.config, arguments.root, arguments.split_run)
         else:
-            text = render(arguments.run, arguments.config, arguments.limits, arguments.root)
+            text = render(arguments.run, arguments.config, arguments.limits, arguments.root, arguments.pad_run,
+                          arguments.clamp_run)
     except MeasurementError as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1

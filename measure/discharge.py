@@ -142,7 +142,52 @@ def hbm_figures(time, avdd, pad, core, itester, irs, iclamp, ishort, kv):
         "pad_peak_v": peak(time, pad)[0],
         "core_peak_v": peak(time, core)[0],
         "pad_avdd_peak_v": peak(time, numpy.asarray(pad) - numpy.asarray(avdd))[0],
-        "irs_peak_ma": peak(time, irs, "abs")[0] * 1e3,
+        "irs_peak_ma": abs(peak(time, irs, "abs")[0]) * 1e3,
         **figures,
     }
     return start, figures
+
+
+# stress number of the pin matrix: (stressed pin, return pin, polarity)
+STRESSES = {
+    1: ("PAD", "AVSS", 1),
+    2: ("PAD", "AVSS", -1),
+    3: ("PAD", "AVDD", 1),
+    4: ("PAD", "AVDD", -1),
+    5: ("AVDD", "AVSS", 1),
+    6: ("AVDD", "AVSS", -1),
+}
+
+
+def extreme(time, values):
+    """The value of largest magnitude, with its sign."""
+    return peak(time, values, "abs")[0]
+
+
+def matrix_figures(time, avdd, avss, pad, core, avdd_core, avss_core, gates, itester, ishort, kv, stress):
+    """Figures of one pin-matrix stress: core stresses in magnitude, PAD with its sign."""
+    if stress not in STRESSES:
+        raise MeasurementError(f"stress {stress} is not one of {', '.join(map(str, STRESSES))}")
+    if not gates:
+        raise MeasurementError("no switch gate in the record")
+    polarity = STRESSES[stress][2]
+    time = check_time(time)
+    waves = [numpy.asarray(values, dtype=float) for values in (avdd, avss, pad, core, avdd_core, avss_core)]
+    avdd, avss, pad, core, avdd_core, avss_core = waves
+    start, figures = tester(time, polarity * numpy.asarray(ishort), polarity * numpy.asarray(itester), kv)
+
+    rail = avdd_core - avss_core
+    late, late_time = late_peak(time, numpy.abs(rail), start)
+    gate_peaks = [abs(extreme(time, core - numpy.asarray(gate, dtype=float))) for gate in gates]
+    return {
+        "rail_peak_v": abs(extreme(time, rail)),
+        "rail_late_peak_v": late,
+        "rail_late_peak_us": late_time * 1e6,
+        "core_avss_peak_v": abs(extreme(time, core - avss_core)),
+        "core_avdd_peak_v": abs(extreme(time, core - avdd_core)),
+        "core_gate_peak_v": max(gate_peaks),
+        "pin_rail_peak_v": extreme(time, avdd - avss),
+        "pad_avss_peak_v": extreme(time, pad - avss),
+        "pad_avdd_peak_v": extreme(time, pad - avdd),
+        **figures,
+    }

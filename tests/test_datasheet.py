@@ -2,12 +2,14 @@ import shutil
 
 import pytest
 
-from measure.datasheet import discharge_table, main, read_values, render, render_worst_split, row_line, worst
+from measure.datasheet import (discharge_table, main, matrix_table, read_values, render, render_worst_split, row_line,
+                               tlp_points, tlp_table, worst)
 from measure.errors import MeasurementError
 
 CASES = "tests/cases/datasheet"
 DNL = {"name": "dnl", "figure": "linearity.dnl_lsb", "max": 0.5, "unit": "LSB"}
 FULLSCALE = {"name": "function_typical", "figure": "function.fullscale_ma", "min": 0.98, "max": 1.02, "unit": "mA"}
+TLP_RUNS = (f"{CASES}/pad_run", f"{CASES}/clamp_run")
 SFDR = {"name": "sfdr", "figure": "spectrum.sfdr_dbc", "min": 50, "unit": "dBc", "stretch": True}
 
 
@@ -22,7 +24,7 @@ def test_worst_in_both_orders(order):
 
 def test_row_line_takes_typical_from_tt_only():
     pairs = [("tt sample 1", 0.097), ("ss sample 2", 0.108), ("tt sample 2", 0.064)]
-    assert row_line(DNL, pairs) == ["dnl", "at most 0.5 LSB", "0.097", "0.108", "ss sample 2", "extracted array"]
+    assert row_line(DNL, pairs) == ["dnl", "at most 0.5 LSB", "0.097", "0.108", "ss sample 2", "extracted blocks"]
     line = row_line(SFDR, [("ss", 58.25), ("tt", 61.5)])
     assert line[:5] == ["sfdr (stretch)", "at least 50 dBc", "61.5", "58.25", "ss"]
 
@@ -39,7 +41,8 @@ def test_discharge_table_known_answer():
 
 
 def test_render_splits_locked_and_own_rows():
-    text = render(f"{CASES}/run", f"{CASES}/config.toml", f"{CASES}/limits.toml", ".")
+    text = render(f"{CASES}/run", f"{CASES}/config.toml", f"{CASES}/limits.toml", ".", f"{CASES}/pad_run",
+                  f"{CASES}/clamp_run")
     locked, own = text.split("Project rows")
     assert "function_typical" in locked and "hbm_charge" not in locked
     assert "hbm_charge" in own and "0.912" in own
@@ -64,6 +67,7 @@ def test_run_without_a_row_or_a_figure_fails(tmp_path):
     shutil.copytree(f"{CASES}/run", run)
     (run / "spec/values.csv").write_text("row,where,value,unit,netlist\ndnl,tt,0.1,LSB,layout\n")
     assert main(["--run", str(run), "--config", f"{CASES}/config.toml", "--limits", f"{CASES}/limits.toml",
+                 "--pad-run", f"{CASES}/pad_run", "--clamp-run", f"{CASES}/clamp_run",
                  "--out", str(tmp_path / "out.rst")]) == 1
     assert not (tmp_path / "out.rst").exists()
 
@@ -93,7 +97,8 @@ def other_figures(text):
 
 
 def test_render_known_figures():
-    text = render(f"{CASES}/run", f"{CASES}/config.toml", f"{CASES}/limits.toml", ".")
+    text = render(f"{CASES}/run", f"{CASES}/config.toml", f"{CASES}/limits.toml", ".", f"{CASES}/pad_run",
+                  f"{CASES}/clamp_run")
     split = [line.split() for line in text.split("INL and DNL split at tt")[1].splitlines() if line.startswith("tt sample")]
     assert split[0][:5] == ["tt", "sample", "1", "0.0314", "/"]
     assert split[1][3] == "0.0593"
@@ -116,12 +121,54 @@ def test_garbled_split_or_missing_log_fails(tmp_path):
     split = run / "spec/model/tt_sample_2/model_split.txt"
     split.write_text(split.read_text().replace("leakage ", "leak "))
     with pytest.raises(MeasurementError, match="no sweep leakage"):
-        render(run, f"{CASES}/config.toml", f"{CASES}/limits.toml", ".")
+        render(run, f"{CASES}/config.toml", f"{CASES}/limits.toml", ".", *TLP_RUNS)
     split.write_text(split.read_text().replace("0.03151", "0.03151 0.1"))
     with pytest.raises(MeasurementError, match="garbled line"):
-        render(run, f"{CASES}/config.toml", f"{CASES}/limits.toml", ".")
+        render(run, f"{CASES}/config.toml", f"{CASES}/limits.toml", ".", *TLP_RUNS)
 
     shutil.copytree(f"{CASES}/run", tmp_path / "second")
     (tmp_path / "second/spec/flow/tt/command.log").unlink()
     with pytest.raises(MeasurementError, match="cannot read"):
-        render(tmp_path / "second", f"{CASES}/config.toml", f"{CASES}/limits.toml", ".")
+        render(tmp_path / "second", f"{CASES}/config.toml", f"{CASES}/limits.toml", ".", *TLP_RUNS)
+
+
+def test_matrix_table_takes_the_worst_of_each_stress():
+    lines = matrix_table(f"{CASES}/run/spec/matrix")
+    rows = [line.split() for line in lines if line.startswith("2 ")]
+    assert rows == [
+        ["2", "PAD+", "to", "AVSS", "2.875", "3.625", "0.75", "1.125", "5.5", "2.5"],
+        ["2", "PAD-", "to", "AVDD", "2.75", "1.5", "4.5", "4", "-4.5", "-7"],
+    ]
+
+
+def test_matrix_table_fails_without_a_figure_or_a_run(tmp_path):
+    shutil.copytree(f"{CASES}/run/spec/matrix", tmp_path / "matrix")
+    log = tmp_path / "matrix/tt_hbm_kv_2_stress_4_temp_85/post.log"
+    log.write_text(log.read_text().replace("core_gate_peak_v", "core_gate_peek_v"))
+    with pytest.raises(MeasurementError, match="prints no core_gate_peak_v"):
+        matrix_table(tmp_path / "matrix")
+    with pytest.raises(MeasurementError, match="no pin-matrix runs"):
+        matrix_table(tmp_path / "empty")
+
+
+def test_tlp_table_known_answer():
+    lines = tlp_table(f"{CASES}/pad_run/spec/tlp_pad", f"{CASES}/clamp_run/spec/tlp_clamp")
+    rows = [line.split() for line in lines if line[:1].isdigit()]
+    assert rows[1] == ["1.33", "2.5", "2.52", "2.48", "2.56", "2.57", "2.55"]
+    assert [row[0] for row in rows] == ["0.1", "1.33", "2.67"]
+
+
+def test_tlp_points_refuse_garbled_runs(tmp_path):
+    shutil.copytree(f"{CASES}/pad_run/spec/tlp_pad", tmp_path / "tlp")
+    assert tlp_points(tmp_path / "tlp")["ss"][2] == (2.67, 4.02)
+    log = tmp_path / "tlp/ss/run.log"
+    log.write_text(log.read_text().replace("iv_i_1 = 1.33", "iv_i_1 = 0.05"))
+    with pytest.raises(MeasurementError, match="do not rise"):
+        tlp_points(tmp_path / "tlp")
+    log.write_text(log.read_text().replace("iv_v_2", "iv_x_2"))
+    with pytest.raises(MeasurementError, match="prints no iv_v_2"):
+        tlp_points(tmp_path / "tlp")
+    shutil.copy(f"{CASES}/pad_run/spec/tlp_pad/ss/run.log", log)
+    shutil.rmtree(tmp_path / "tlp/ff")
+    with pytest.raises(MeasurementError, match="cannot read"):
+        tlp_points(tmp_path / "tlp")

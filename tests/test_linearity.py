@@ -90,3 +90,33 @@ def test_post_fails_without_its_file_or_folder(tmp_path, monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_DIR")
     assert post.main([]) == 1
     assert "SIGNOFF_DIR is not set" in capsys.readouterr().err
+
+
+def walk_codes():
+    for step in range(256):
+        group, low = divmod(step, 32)
+        walked = low if group % 2 == 0 else 31 - low
+        yield 32 * group + (walked ^ (walked >> 1))
+
+
+def test_post_reads_settled_samples_in_walk_order(tmp_path, monkeypatch, capsys):
+    codes = numpy.array(list(walk_codes()), dtype=float)
+    assert sorted(codes) == list(range(256))
+    write_raw(tmp_path / "linearity.raw", {"v(code)": codes, "i(ipad)": planted_ramp(1)[codes.astype(int)]},
+              plotname="unknown")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main([]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert printed["dnl_code"] == "128"
+    assert float(printed["dnl_signed_lsb"]) == pytest.approx(2 * 255 / 256 - 1, abs=1e-6)
+
+
+def test_post_fails_on_a_transient_cut_short(tmp_path, monkeypatch, capsys):
+    # an aborted transient leaves the samples after the abort at zero
+    codes = numpy.array(list(walk_codes()), dtype=float)
+    currents = planted_ramp(1)[codes.astype(int)]
+    codes[100:], currents[100:] = 0, 0
+    write_raw(tmp_path / "linearity.raw", {"v(code)": codes, "i(ipad)": currents}, plotname="unknown")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main([]) == 1
+    assert "missing from the sweep" in capsys.readouterr().err

@@ -33,9 +33,129 @@ Further attempts
       warnings moved to other nodes and the count of gmin passes stayed at
       five.
 
+
+Single-line flips still diverge at ss
+=====================================
+
+Symptom
+   With the extracted unit array, the Gray-walk DC sweep took 309 s and
+   119,545 Newton iterations at ss, sample 1, run alone, with 187 gmin passes
+   in 255 steps. Two samples at once took 5 min 13 s (``signoff sim
+   signoff/jundac.toml linearity --corner ss --samples 2 -j 2``). At ss most
+   flips fail, not only those of large groups.
+
+Cause
+   Each step starts Newton from the previous solution with only the new line
+   voltage changed. The OSDI devices get no predicted terminal voltages, so
+   the DC sweep's prediction plays no part. A zero-current probe written in
+   Verilog-A, which prints its node voltages at every load, showed the
+   iterates of the step from code 7 to code 5 (group 8 off, ss, sample 1):
+
+   ========== ===========================================================
+   Iterations What happens
+   ========== ===========================================================
+   1          the input inverter output goes to 4.5 V on a 1.08 V DVDD
+   2          latch node B goes to -10 V
+   3          the switch gate SWB8 goes to -61 V
+   4 to 9     both switches of group 8 are off in one iterate, and the
+              cascode drain C8 jumps to 1.1e4 V
+   10 to 100  the shifter is back at its solution by iteration 16, but C8,
+              the unit drains S8, CORE and PAD swing between -1.4 kV and
+              +700 V and never settle
+   ========== ===========================================================
+
+   The kit's PSP103 has no ``$limit``, so no device limits a Newton step.
+   S_k is fed by the saturated unit sources and drained only by the cascode.
+   Whenever an iterate puts S_k below the cascode's turn-on, the linearized
+   cascode carries almost nothing and the next step moves S_k by the unit
+   current over that conductance, hundreds of volts. Nodes pushed above AVDD
+   are caught by the drain-well junctions near 3.8 V and come back, which is
+   why the flip that turns group 7 off converges in 22 iterations. Nodes
+   pushed below AVSS are not caught. ngspice runs at least 100 iterations
+   before it gives up on a point (it raises ``itl2`` to 100), and dynamic gmin
+   stepping restarts from all nodes at zero, so a failed flip costs 400 to
+   600 iterations.
+
+Fix
+   The lines walk the same codes as a transient. STEP
+   (benches/model_lines.spice) holds each step for 1 us and ramps to the next
+   in 2 ns. The run uses backward Euler (``maxord=1``) with the
+   truncation-error check off (``trtol=1e9``), so the step size follows the
+   breakpoints and Newton alone: about 0.2 ns through each flip, where the
+   node capacitances keep every Newton step small, then doubling to about
+   660 ns. The last point of each hold is the code's operating point, and
+   ``linearize`` picks those points at 1 us to 256 us. The circuit, its load
+   and the 1 kohm line drivers are unchanged. The model bench's transistor
+   run uses the same lines and the same transient.
+
+   ngspice retries a rejected time step from the failed iterate and not from
+   the last accepted point, so one failed flip ends the run with "Timestep
+   too small". The 2 ns ramp keeps the worst flip step at 20 Newton
+   iterations against the limit of 100 (ss, sample 1).
+
+   The first 32 codes at ss, sample 1, each deck run alone on the
+   ``run.sp`` header of build/work/linearity/final2_ss, with the machine
+   shared with other jobs (load average 2):
+
+   ======================= ====== ================= ===========
+   Sweep                   Time   Newton iterations gmin passes
+   ======================= ====== ================= ===========
+   DC, Gray walk (before)  44.7 s 15,834            21
+   transient, 1 us holds   9.7 s  3,029             1 (first point)
+   ======================= ====== ================= ===========
+
+   Agreement with the DC sweep. The DC figures come from ``signoff sim
+   signoff/jundac.toml linearity --corner C --samples 2 -j 2`` with the DC
+   deck, and the transient ran through ngspice on the same ``run.sp`` header
+   (extracted array, signoff's corner and seed):
+
+   ======== ========= ========= ========= =========
+   Run      DNL, DC   DNL, new  INL, DC   INL, new
+   ======== ========= ========= ========= =========
+   ss 1     0.023059  0.023070  0.034826  0.034853
+   ss 2     0.107510  0.107512  0.066220  0.066233
+   tt 1     0.020080  0.020104  0.031349  0.031385
+   tt 2     0.096620  0.096634  0.059268  0.059286
+   ======== ========= ========= ========= =========
+
+   ``signoff sim signoff/jundac.toml linearity model --corner ss --samples 2
+   -j 2`` (build/work/linearity/final2_ss) gave, at ss, sample 2, DNL 0.10753 and INL
+   0.066232 from the linearity bench and 0.10751 and 0.066233 from the model
+   bench's transistor run (sample 1: 0.023083 and 0.034851 against 0.023067
+   and 0.034852). A 500 ns hold was 0.001 LSB off the DC sweep at tt and
+   0.0007 LSB off the model bench, because the load current lags the pad's
+   current while the pad settles.
+
 Open
-   About 90 s a run is still three times the 30 s budget of one linearity
-   run. Every flip of a group of 8 units or more (31 in a sweep) still
-   triggers gmin stepping. The miss is listed in signoff/pending. A whole
-   sign-off run on 8 cores took 31 minutes for its spec check, most of it in
-   the 60 linearity runs.
+   One run alone at ss, sample 1, takes 71 s (about 20,200 transient
+   iterations)
+   against the 30 s budget, and two at once take 68 s and 71 s. The model
+   bench takes 80 s to 85 s with two at once. Four at once was not measured.
+   The miss stays in signoff/pending.
+
+Attempts at the budget
+   Each on the first 32 codes at ss, sample 1, unless stated.
+
+   1. A 10 ns ramp with 500 ns holds: 57 iterations a code against 71 with
+      the 2 ns ramp, but a thermometer flip needed more than 100 iterations
+      in its 3 ns step, and both ss samples ended with "Timestep too small"
+      at steps 96 and 160.
+   2. A 4 ns ramp on the whole sweep: 15,577 iterations and 42 s with two at
+      once, but the worst flip step took 78 of the 100 iterations.
+   3. A 500 ns hold on the whole sweep: 18,104 iterations and 52 s alone,
+      but 0.001 LSB of DNL off the DC sweep at tt. A 340 ns hold on the 32
+      codes: 2,208 iterations against 2,240 at 500 ns, and 9 nA (0.0023 LSB)
+      off the DC sweep.
+   4. ``reltol=1e-3`` during the transient: 2,182 iterations against 2,240
+      (500 ns holds).
+   5. Gear order 2 in place of backward Euler: it rings after each flip and
+      needed a 2 us hold for the same agreement.
+   6. PULSE sources for the binary lines: ngspice lost the rise-end
+      breakpoint where a period wraps, took one step over a whole flip and
+      ended on NaN.
+
+   Earlier DC attempts on the same 32 codes: four sub-steps a code on the
+   flipping line (20 gmin passes against 22), and DVDD lifted to 2.5 V
+   during each flip with the lines scaled to it (19 passes). Sub-steps cannot
+   pass the latch's fold, and lifting DVDD leaves both switches of the group
+   off, the state that diverges.
