@@ -66,9 +66,7 @@ LINEARITY_SAMPLE = 2
 HBM_CONDITIONS = --corner ss --at hbm_kv=4 --at temp=85
 
 plots: layout
-	klayout -zz -r doc/plots/unit_array.py
-	klayout -zz -r doc/plots/pad_network.py
-	klayout -zz -r doc/plots/esd_clamp.py
+	for cell in unit_array pad_network esd_clamp; do klayout -zz -rd cell=$$cell -r doc/plots/layout.py || exit 1; done
 	$(PYTHON) doc/plots/jundac.py
 	$(PLOT_PYTHON) doc/plots/tlp.py --runs build/signoff --out doc/plots/tlp.png
 	mkdir -p $(PLOTS)
@@ -82,7 +80,7 @@ plots: layout
 	$(PLOT_SIM) spectrum --corner tt --out $(PLOTS)/spectrum -j 2
 	$(PLOT_PYTHON) doc/plots/spectrum.py --raw $(PLOTS)/spectrum/spec/spectrum/tt/spectrum.raw --vector vpad \
 		--title "Spectrum of the fitted model, 1 MS/s, spectrum bench, tt corner" \
-		--caption "model fitted to the extracted unit array and schematic blocks, no mismatch" --out doc/plots/spectrum.png
+		--caption "model fitted to the extracted blocks, no mismatch" --out doc/plots/spectrum.png
 
 # datasheet figures, generated from the last whole run of signoff/jundac.toml
 SIGNOFF_RUN = build/signoff/jundac

@@ -8,6 +8,10 @@ xarray S S S S S S S S S S S S VBP AVDD unit_array
 * array drains where the cascodes hold them
 vdrain S 0 {vdd - 0.9}
 
+* The operating point starts near the mirror's own. From zero it did not
+* converge at ss and -40 C (VBP read 7e12 V), which voided the AC run.
+.nodeset v(IREF)={vdd - 1.15} v(VBP)={vdd - 1.15} v(VBC)={vdd - 1.3} v(xbias.SREF)={vdd - 0.4} v(xbias.NB)=0.75
+
 .control
 set num_threads=1
 save vbp

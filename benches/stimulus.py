@@ -1,7 +1,8 @@
-"""Print the PWL sources that drive D[7:0] through a code sequence.
+"""Print the PWL sources that drive D[7:0] through a code sequence, or the STEP staircase.
 
 Each bit gets its own PWL with 0.2 ns edges, so the solver sees every edge as a
 breakpoint.  Usage: python3 benches/stimulus.py TIME_NS:CODE ...
+The staircase of benches/model_lines.spice: python3 benches/stimulus.py --staircase 256 1000 2 8
 """
 import sys
 
@@ -26,7 +27,24 @@ def bit_sources(events):
     return "\n".join(lines)
 
 
+def staircase(steps, hold_ns, edge_ns, segments):
+    # every vertex is a breakpoint, so a ramp in segments keeps the time step short
+    points = ["0 0"]
+    for step in range(steps - 1):
+        start = (step + 1) * hold_ns
+        for segment in range(segments + 1):
+            moment = start + edge_ns * segment / segments
+            text = f"{moment:.0f}" if moment == round(moment) else f"{moment:.2f}"
+            points.append(f"{text}n {step + segment / segments:g}")
+    rows = [" ".join(points[k:k + 8]) for k in range(0, len(points), 8)]
+    return "vstep STEP 0 dc 0 pwl(" + "\n+ ".join(rows) + ")"
+
+
 def main(argv):
+    if argv[:1] == ["--staircase"]:
+        steps, hold_ns, edge_ns, segments = int(argv[1]), float(argv[2]), float(argv[3]), int(argv[4])
+        print(staircase(steps, hold_ns, edge_ns, segments))
+        return 0
     events = []
     for item in argv:
         time_ns, code = item.split(":")

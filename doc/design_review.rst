@@ -323,9 +323,10 @@ model, the flow and the datasheet.
        switch gate, the clamp's voltage plus the secondary NMOS diode's drop.
      - major
      - Rows of the project's own for all six stresses at 2 kV, 4 kV as
-       stretch rows. The secondary NMOS grew from 100 to 400 um, which brings
+       stretch rows run by ``make crossings``. The secondary NMOS grew from 100 to 400 um, which brings
        that stress to 4.02 V at ss, 85 C.
-     - ``matrix`` bench rows ``matrix_*`` at every corner, -40 C and 85 C.
+     - ``matrix`` bench rows ``matrix_*`` at every corner, -40 C and 85 C,
+       and the 4 kV rows in doc/crossings.rst.
      - yes
    * - 31
      - The bias filter's comment gave 10 kohm for an rppd of 10 squares,

@@ -251,8 +251,11 @@ at the core (``rail_peak_v``), of CORE against AVSS, AVDD and the twelve
 switch gates SW0 to SW11 whose devices reach CORE, the late peak of AVDD -
 AVSS after 0.5 us, and PAD against both pins with its sign. Rows of the
 project's own hold the four core figures under 5.0 V at 2 kV at every corner
-and at -40 C and 85 C, and the same at 4 kV as stretch rows. The tester rows
-hold the matrix's tester too, in magnitude for the negative stresses.
+and at -40 C and 85 C. The same at 4 kV are stretch rows of
+benches/crossings.toml, run by ``make crossings`` outside CI to keep the CI
+run within its time (36 more runs of about 28 s each), with the results in
+doc/crossings.rst. The tester rows hold the matrix's tester too, in
+magnitude for the negative stresses.
 
 With the first drawn revision, PAD negative to AVDD put 4.58 V between CORE
 and the switch gates at ss, 85 C, 2 kV: the clamp's 2.87 V plus 1.71 V
@@ -269,7 +272,9 @@ larger R_s costs headroom at 3.0 V, and the clamp at 4000 um.
 At 2 kV, ss, 85 C, the largest figures are AVDD - AVSS 2.88 V (stress 5),
 CORE - AVSS 3.62 V (stress 1) and CORE - AVDD and CORE - SW 4.02 V (stress 4).
 At 4 kV the same conditions give 4.48 V, 5.29 V and 6.01 V: the last two
-miss the stretch bound, and the datasheet lists them.
+miss the stretch bound. With ss transistors against bcs passives at 85 C
+the 2 kV figures are 2.94, 3.64 and 4.07 V and the 4 kV ones 4.48, 5.32 and
+6.10 V (doc/crossings.rst).
 
 Release of the clamp
 --------------------

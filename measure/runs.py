@@ -35,13 +35,18 @@ def netlists(folder):
     except OSError as error:
         raise MeasurementError(f"{path}: cannot read ({error.strerror})") from None
 
-    # signoff heads each cell with a comment line: "* NAME" or "* NAME, extracted by ..."
+    # signoff heads each cell with comment lines: "* NAME" or "* NAME, extracted by ..."
     kinds = {}
     lines = text.splitlines()
-    for above, line in zip(lines, lines[1:]):
+    for index, line in enumerate(lines):
         if line.lower().startswith(".subckt"):
             cell = line.split()[1]
-            kinds[cell] = "extracted" if above.startswith(f"* {cell}, extracted") else "schematic"
+            start = index
+            while start > 0 and lines[start - 1].startswith("*"):
+                start -= 1
+            heads = lines[start:index]
+            extracted = any(head.startswith(f"* {cell}, extracted") for head in heads)
+            kinds[cell] = "extracted" if extracted else "schematic"
     if not kinds:
         raise MeasurementError(f"{path}: holds no cells")
     return kinds

@@ -205,3 +205,9 @@ def test_schematics_alone(tmp_path):
     folder = copy_run(tmp_path, "hot_low")
     status, out = generate(tmp_path, folder)
     assert "Every figure below comes from the schematics." in out.read_text()
+
+
+def test_escaped_pipes_stay_inside_their_cell():
+    from measure.crossings import split_cells
+    cells = split_cells(r"| matrix_rail | largest \|AVDD - AVSS\| at the core | at most 5 |")
+    assert cells == ["matrix_rail", "largest |AVDD - AVSS| at the core", "at most 5"]

@@ -112,6 +112,11 @@ def test_run_names_and_netlists(tmp_path):
     assert netlist_caption(folder) == "extracted unit array, other blocks schematic"
     (folder / "cells.spice").write_text(CELLS.replace(", extracted by Magic", ""))
     assert netlist_caption(folder) == "all blocks schematic"
+
+    # a project extraction carries a second head line
+    project = "* esd_clamp, extracted by the project\n* esd_clamp\n.subckt esd_clamp AVDD AVSS\n.ends esd_clamp\n"
+    (folder / "cells.spice").write_text(CELLS + project)
+    assert netlist_caption(folder) == "extracted unit array, esd clamp, other blocks schematic"
     (folder / "cells.spice").write_text("* nothing\n")
     with pytest.raises(MeasurementError, match="holds no cells"):
         netlist_caption(folder)

@@ -126,6 +126,20 @@ Fix
    0.0007 LSB off the model bench, because the load current lags the pad's
    current while the pad settles.
 
+A flip that Newton could not follow
+   The first whole sign-off run with the transient sweep lost ff, sample 1:
+   "Timestep too small" at 40.0014 us, 1.4 ns into the ramp from step 39 to
+   step 40, and no figure. The other 59 linearity runs and every model run
+   passed. The ramp had only its two end vertices, so the time step grew
+   through the ramp, and once one Newton attempt diverged every retry
+   started from its iterate. The ramp is now drawn in eight segments of
+   0.25 ns. Each vertex is a breakpoint that restarts the step small, and the
+   same run then completed (ff, sample 1: DNL 0.0181 LSB, INL 0.0300 LSB). On
+   the same run headers as the DC references above, ss sample 1 gave DNL
+   0.023113 and INL 0.034852 and ss sample 2 gave 0.107555 and 0.066232,
+   within 0.00006 LSB of the DC sweep. The runs took 124 s each with three
+   at once.
+
 Open
    One run alone at ss, sample 1, takes 71 s (about 20,200 transient
    iterations)
