@@ -104,8 +104,8 @@ test: logic
 	$(MAKE) -s -C rtl bench
 
 # Every configuration runs whole, and any one failing fails the target. Eight
-# linearity runs took 98 s at -j 8 against 162 s at -j 4 on 8 cores, so the
-# run takes every core.
+# linearity runs (ss, two-vertex ramps) took 98 s at -j 8 against 162 s at
+# -j 4 on 8 cores, so the run takes every core.
 CONFIGURATIONS = unit_array pad_network esd_clamp jundac
 SIGNOFF_JOBS ?= $(shell nproc)
 signoff: logic extract

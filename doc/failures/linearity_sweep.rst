@@ -141,11 +141,13 @@ A flip that Newton could not follow
    at once.
 
 Open
-   One run alone at ss, sample 1, takes 71 s (about 20,200 transient
-   iterations)
-   against the 30 s budget, and two at once take 68 s and 71 s. The model
-   bench takes 80 s to 85 s with two at once. Four at once was not measured.
-   The miss stays in signoff/pending.
+   With the two-vertex ramp one run alone at ss, sample 1, took 71 s (about
+   20,200 transient iterations), and two at once 68 s and 71 s. With the
+   ramp in eight segments a run took 135 s with eight at once in the
+   clean-clone CI run of commit 46adb8b, against 98 s with eight at once for
+   the two-vertex ramp. A run alone with the eight-segment ramp was not
+   timed. Either way the 30 s budget is missed, and the miss stays in
+   signoff/pending.
 
 Attempts at the budget
    Each on the first 32 codes at ss, sample 1, unless stated.

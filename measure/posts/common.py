@@ -14,6 +14,14 @@ def environment(name):
     return value
 
 
+def environment_number(name):
+    text = environment(name)
+    try:
+        return float(text)
+    except ValueError:
+        raise MeasurementError(f"{name} is '{text}', not a number") from None
+
+
 def run_plot(filename):
     return read_raw(Path(environment("SIGNOFF_DIR")) / filename)
 

@@ -3,7 +3,7 @@ import sys
 
 from ..discharge import clamp_catch, clamp_release, hbm_figures, worse
 from ..errors import MeasurementError
-from .common import environment, report, run_plot
+from .common import environment_number, report, run_plot
 
 TESTERS = ("mid", "fast")
 TESTER_FIGURES = ("tester_a_per_kv", "tester_rise_ns", "tester_decay_ns", "charge_ratio", "record_us")
@@ -27,11 +27,7 @@ def measure_tester(tester, kv):
 
 
 def measure():
-    text = environment("SIGNOFF_HBM_KV")
-    try:
-        kv = float(text)
-    except ValueError:
-        raise MeasurementError(f"SIGNOFF_HBM_KV is '{text}', not a number of kV") from None
+    kv = environment_number("SIGNOFF_HBM_KV")
 
     records = {}
     problems = []

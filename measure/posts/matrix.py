@@ -3,23 +3,15 @@ import sys
 
 from ..discharge import matrix_figures
 from ..errors import MeasurementError
-from .common import environment, report, run_plot
+from .common import environment_number, report, run_plot
 
 GATES = tuple(f"sw{index}" for index in range(12))
 NAMES = ("time", "avdd", "avss", "pad", "core", "avdd_core", "avss_core", "itester", "ishort")
 
 
-def number(name):
-    text = environment(name)
-    try:
-        return float(text)
-    except ValueError:
-        raise MeasurementError(f"{name} is '{text}', not a number") from None
-
-
 def measure():
-    kv = number("SIGNOFF_HBM_KV")
-    stress = number("SIGNOFF_STRESS")
+    kv = environment_number("SIGNOFF_HBM_KV")
+    stress = environment_number("SIGNOFF_STRESS")
     if stress != int(stress):
         raise MeasurementError(f"SIGNOFF_STRESS is {stress:g}, not a whole number")
     plot = run_plot("matrix.raw")

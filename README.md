@@ -25,7 +25,8 @@ draws its own mismatch.
 ## Results
 
 Figures from a whole run of `signoff run signoff/jundac.toml -j 8` on
-8 cores, which ended with spec 39 of 39, goals 1 of 1 and faults 4 of 4, with
+8 cores, which ended SIGNOFF PASS (spec 39 of 39, goals 1 of 1, faults 4 of
+4) in the clean-clone CI run of commit 46adb8b, with
 ss at 3.0 V and -40 C and ff at 3.6 V and 85 C unless the row sets its own
 condition, and tt at 3.3 V, DVDD 1.2 V, 27 C. Every DAC bench simulates the
 drawn blocks from their layouts (the unit array's Magic extraction,
@@ -80,7 +81,7 @@ Rows of the project's own, worst over tt, ss and ff in the same run:
 | model_fullscale | 0.98 to 1.02 mA | 0.9983 to 1.0013 mA (tt, 5 samples) | model, full scale of the fitted model |
 | gate_failures | 0 | 0 | flow, self-checking testbench on the routed netlist in Icarus |
 | logic_power (stretch, recorded only) | none | 77.9 uW | flow, routed logic at 50 MHz, the larger of the slow and fast corners |
-| bias_filter_tau (stretch, recorded only) | none | 279 ns at tt | bias_filter, VBP against a small-signal reference current |
+| bias_filter_tau (stretch, recorded only) | none | 279 ns at tt, 258 to 299 ns | bias_filter, VBP against a small-signal reference current |
 | array_weights | at most 0.15 LSB | 0.061 LSB (tt, sample 2) | array_weights in `signoff/unit_array.toml`, extracted array |
 | tlp_pad_1p33a | at most 3.0 V | 2.516 V (ss) | tlp_pad in `signoff/pad_network.toml`, merged extraction |
 | tlp_clamp_1p33a | at most 4.0 V | 2.565 V (ss) | tlp_clamp in `signoff/esd_clamp.toml`, merged extraction |
@@ -107,93 +108,33 @@ bias is driven from IREF), so no stability or start-up row applies.
 
 ### CPU time
 
-Each run's time is read from its folder in build/signoff/jundac/spec (the
-first file of the run to the last) in the whole run behind the results
-above, `signoff run signoff/jundac.toml -j 8`, which took 52 minutes: 2,768 s
-of spec and 341 s of faults. A run of the model bench at ss over 16 samples
-shared the machine for most of it, so about ten runs were in parallel on 8
-cores. Linearity runs slow each other about threefold when eight run at once:
-two at once took 77 s each (ss, one sample).
+Times of the clean-clone `.ci/run` of commit 46adb8b (8 cores, empty HOME),
+which took 33 minutes and 209 CPU-minutes in all: setup, build and tests,
+the three block configurations in about a minute, and `signoff run
+signoff/jundac.toml -j 8` with 1,389 s of spec and 420 s of faults. Each
+run's time is read from its folder in build/signoff/jundac/spec (the first
+file of the run to the last), with eight runs at once.
 
-| Bench | Runs | Summed run time, about 10 in parallel (s) |
+| Bench | Runs | Summed run time, eight at once (s) |
 |---|---|---|
-| linearity | 60 | 17,272 |
-| model | 5 | 738 |
-| spectrum | 3 | 735 |
-| hbm | 12 | 671 |
-| function | 3 | 495 |
-| settling | 3 | 151 |
-| leakage | 3 | 103 |
-| sequencing | 3 | 63 |
+| linearity | 60 | 8,097 |
+| model | 5 | 636 |
+| matrix | 36 | 526 |
+| hbm | 12 | 506 |
+| function | 3 | 443 |
+| spectrum | 3 | 386 |
+| settling | 3 | 132 |
+| leakage | 3 | 72 |
+| sequencing | 3 | 64 |
 | power | 1 | 42 |
-| level_shifter, clamp_idle, clamp_powerup, flow, logic | 14 | 12 |
-| faults (10 model runs, clamp_idle, logic) | | 341 s wall |
+| level_shifter, clamp_idle, clamp_powerup, bias_filter, flow, logic | 17 | 14 |
+| faults (10 model runs, level_shifter, logic) | | 420 s wall |
 
-One model or spectrum run is about 100 s of transistor characterisation
-alone, most of it the same 256-code sweep as linearity, and the spectrum
-run adds a few seconds of the model. On a 2-core machine the linearity runs
-take about 60 times 77 s, the 18 model and spectrum runs (faults included)
-about 30 minutes, and the rest about 20 minutes, about 130 CPU-minutes, so
-`.ci/run` is expected to take about 70 minutes there, with the flow's minute
-and the setup.
-
-## Ports
-
-| Port | Direction | Domain | Function |
-|---|---|---|---|
-| AVDD, AVSS | supply | analog | 3.0 to 3.6 V |
-| DVDD, DVSS | supply | digital | 1.08 to 1.32 V, DVSS joined to AVSS outside the macro |
-| IREF | input | AVDD | 31.37 uA (8 steps) sunk from this pin to AVSS |
-| CLK, RST_N | input | DVDD | code taken on the rising edge, RST_N low forces code 0 |
-| D[7:0] | input | DVDD | binary code |
-| PAD | output | AVDD | current output |
-
-The SPICE top `jundac` (cells/jundac.spice) takes SEL[11:0] in place of D,
-CLK and RST_N, because the logic is SystemVerilog and is co-simulated through
-ngspice's d_cosim with Verilator (benches/frontend.spice). SEL[6:0] are the
-thermometer lines and SEL[11:7] the binary lines of weight 1 to 16.
-
-## Unit array layout
-
-The unit array is drawn by `layout/unit_array.py` (`make layout`) into
-build/gds/unit_array.gds, and `doc/plots/unit_array.png` is made from that
-file by `make plots`. Its 18 by 18 positions sit at a pitch of 10.5 um by
-10.0 um in one n-well at AVDD, with an n-tap strip under every row. The
-16 by 16 core is a quadrant common centroid: each quadrant holds 8 units of
-every unary group, interleaved so that each appears once in every row and
-column of the quadrant, and the binary groups of 16, 8 and 4 units; the other
-quadrants are its mirror images. The four centre positions hold the 2-unit
-group on one diagonal, and the LSB and the spare on the other. A ring of 68
-dummies has gate, source and drain at AVDD. Group drains run on Metal3 down
-to twelve Metal4 buses and end in the ports S0 to S11 at the bottom edge,
-which faces the cascodes.
-
-`make layout` prints the placement figures below.
-
-| Figure | Value |
-|---|---|
-| centroid offset from the array centre, every group but S7 | 0.000 um in x and in y |
-| centroid offset of S7 (the LSB) | -5.25 um in x, +5.00 um in y |
-| largest INL from a gradient of 1 % per 100 um in x | 0.00052 LSB |
-| the same in y | 0.00050 LSB |
-| quadrant slots of the unary groups S0 to S6 | B A E D G C F |
-| outline | 194.9 um by 191.9 um |
-
-The unary slots are assigned to S0 to S6 in the order that keeps the running
-sum of their errors smallest under the first gradient term that the
-placement leaves, x squared times y squared. `signoff run
-signoff/unit_array.toml` judges the array alone: DRC in the kit's KLayout
-deck, LVS with Magic and netgen, and the row `array_weights`, the largest
-error of a group's current against its weight times the array's mean unit
-at full scale, over 20 mismatch samples at tt. Its limit of 0.15 LSB is the
-random share of the DNL budget, because a group's weight error enters the
-DNL at the carry into that group whole.
-
-The extraction is capacitance only. In the netlist that `signoff extract
-signoff/unit_array.toml unit_array` writes, neighbouring group lines couple
-by up to 0.18 pF, and VBP carries 1.3 pF to AVDD. The junction between the n-well and
-the substrate is not in the extracted netlist, so AVDD carries less
-capacitance in simulation than in silicon.
+A linearity run takes 135 s with eight at once. Eight runs at once slow each
+other by about 1.4 (98 s each at `-j 8` against 71 s alone, measured with
+the earlier two-vertex ramps), so on a 2-core machine the 209 CPU-minutes
+shrink to about 150, and `.ci/run` is expected to take about 80 minutes
+there. The linearity run's own budget of 30 s is still missed (signoff/pending).
 
 ## Pad network, clamp and floorplan
 
@@ -268,13 +209,15 @@ stops if ngspice, OpenVAF, Verilator, Icarus, KLayout, Magic, netgen,
 OpenROAD, Yosys, the OpenROAD flow scripts ($FLOW_HOME, default
 /opt/orfs/flow), the PDK ($PDK_ROOT) or signoff is missing. `make all`
 builds the logic's d_cosim library, the gm/ID tables, the GDS of the three
-drawn blocks and the floorplan, the merged extractions (`make extract`), the model (`make model`, OpenVAF into build/model) and the routed logic
+drawn blocks and the floorplan, the merged extractions (`make extract`),
+the model (`make model`, OpenVAF into build/model) and the routed logic
 (`make flow`, the stock flow into build/flow, about a minute). `make
-signoff` draws the unit array and runs `signoff run` on both
+signoff` draws the blocks and runs `signoff run` on the four
 configurations, `signoff/unit_array.toml`, `signoff/pad_network.toml`,
 `signoff/esd_clamp.toml` and `signoff/jundac.toml`, each with every core
-(eight linearity runs took 98 s at `-j 8` against 162 s at `-j 4` on an
-8-core machine). CI runs
+(eight linearity runs at ss took 98 s at `-j 8` against 162 s at `-j 4` on an
+8-core machine, measured before the sweep's ramps were split into
+segments). CI runs
 `.ci/run`, which does both commands, checks with `make datasheet-check`
 that the datasheet's figures are those of its own run, and prints
 `signoff/pending`.
@@ -287,9 +230,13 @@ signoff sim signoff/jundac.toml function --corner tt
 
 `make crossings` runs each block's shortest bench at the crossings of the
 specification's ranges that the sign-off corners leave out (the corners in
-`benches/crossings.toml`), and writes the results to `doc/crossings.rst`.
-It exits non-zero when any row there is missed or not measured, after the
-record is written. It is not part of CI and takes about 6 minutes on 2 cores.
+`benches/crossings.toml`), and the pin matrix at tt, ss and ff for its 4 kV
+stretch rows, which CI leaves out for its time. It writes the results to
+`doc/crossings.rst` and exits non-zero when any row there is missed or not
+measured, after the record is written. It is not part of CI and took about half an hour
+with two runs at once; its last run missed only the three 4 kV CORE
+rows listed in `signoff/pending`. `make drc-macro` runs the kit's DRC on the
+floorplan, also outside CI.
 
 Also outside CI: `make plots` makes the datasheet's plots from their own
 runs (about 8 minutes on 2 cores), `make datasheet` writes the datasheet's
