@@ -100,13 +100,12 @@ def merge(lines):
         copies = int(round(spice_number(params.get("m", "1"))))
         junction = {k: spice_number(params[k]) for k in JUNCTION}
         if key not in groups:
-            groups[key] = {"name": name, "nets": nets, "model": model, "params": params,
-                           "copies": 0, "fingers": 0, "sums": dict.fromkeys(JUNCTION, 0.0)}
+            groups[key] = {"nets": nets, "model": model, "params": params,
+                           "copies": 0, "sums": dict.fromkeys(JUNCTION, 0.0)}
             order.append(key)
         group = groups[key]
         if drain != group["nets"][0] and drain != source:
             junction = {"ad": junction["as"], "as": junction["ad"], "pd": junction["ps"], "ps": junction["pd"]}
-        group["fingers"] += 1
         group["copies"] += copies
         for k in JUNCTION:
             group["sums"][k] += junction[k] * copies
