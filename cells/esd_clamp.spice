@@ -33,6 +33,6 @@ xr4 n1 AVSS AVSS rhigh w=1u l=366.09u b=0 m=1   $ 540 kohm (60 um b=5), moves th
 xr3 gate AVSS AVSS rhigh w=1u l=75.65u b=0 m=1   $ 112 kohm (18 um b=3)
 
 * clamp
-xm1 AVDD gate AVSS AVSS sg13_hv_nmos w=20u l=0.5u ng=4 m=200 ad=3.8p as=5.3p pd=21.5u ps=32.1u   $ 4000 um, 1.4 A at 3 V in ss and 85 C
+xm1 AVDD gate AVSS AVSS sg13_hv_nmos w=20u l=0.5u ng=4 m=400 ad=3.8p as=5.3p pd=21.5u ps=32.1u   $ 8000 um, keeps CORE within 5 V of both rails in a 4 kV pin stress
 
 .ends esd_clamp

@@ -6,9 +6,9 @@
 * and the same value at every process corner. The core takes its supplies at
 * the clamp, so the discharge current's bus drop lands on PAD and not across
 * the core.
-xbusvdd AVDD AVDD_CL rparasitic r=0.0366
-xbusvpd AVDD_CL AVDD_PD rparasitic r=0.0404
-xbusscl AVSS_CL AVSS rparasitic r=0.0264
+xbusvdd AVDD AVDD_CL rparasitic r=0.0379
+xbusvpd AVDD_CL AVDD_PD rparasitic r=0.0417
+xbusscl AVSS_CL AVSS rparasitic r=0.0206
 xbusspd AVSS_PD AVSS rparasitic r=0.0580
 xbuspad PAD PAD_D rparasitic r=0.0312
 

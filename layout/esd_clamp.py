@@ -20,8 +20,8 @@ DRAIN_BUS = 2.0
 SOURCE_GAP = 0.6 + SOURCE_BUS   # active to active across a shared source bus and tap
 DRAIN_GAP = 0.6 + DRAIN_BUS
 
-# clamp, 800 fingers of 5 um at L 0.5 um as in the schematic's 200 copies of ng=4
-CLAMP_ROWS = 4
+# clamp, 1600 fingers of 5 um at L 0.5 um as in the schematic's 400 copies of ng=4
+CLAMP_ROWS = 8
 CLAMP_FINGERS = 200
 FINGER_WIDTH = 5.0
 CLAMP_LENGTH = 0.5
@@ -29,6 +29,8 @@ CLAMP_LENGTH = 0.5
 # Metal3 and Metal4 stripes over the clamp, AVDD and AVSS in turn
 STRIPE_WIDTH = 3.0
 STRIPE_PITCH = 4.5
+STRAP_MAX = 29.5
+STRAP_GAP = 2.0
 
 # rhigh, sheet and head values of the kit's model, for segments of equal total resistance
 RHIGH_SHEET = 1360.0
@@ -255,19 +257,23 @@ def draw():
         via(top, 3, x0, bottom, x1, roof, net=net)
         for bus in source_buses if net == "AVSS" else drain_buses:
             via(top, 2, x0, bus[1], x1, bus[3], net=net)
-        if net == "AVSS":
-            via(top, 4, x0, bottom, x1, split - 0.3, net=net)
-        else:
-            via(top, 4, x0, split + 0.3, x1, roof, net=net)
 
-    # Metal5 straps for the macro's TopVia1 arrays
-    straps = {"AVSS": (left - 2.0, bottom - 2.0, right + 2.0, split - 0.3),
-              "AVDD": (left - 2.0, split + 0.3, right + 2.0, roof + 2.0)}
-    for net, strap in straps.items():
-        rectangle(top, METAL5, *strap)
-        rectangle(top, METAL5_PIN, *strap)
-        top.add(gdstk.Label(net, ((strap[0] + strap[2]) / 2, (strap[1] + strap[3]) / 2),
-                            layer=METAL5_PIN[0], texttype=METAL5_PIN[1]))
+    # Metal5 straps for the macro's TopVia1 arrays, AVSS over the lower half
+    # and AVDD over the upper, each split to stay under the 30 um slit limit
+    halves = {"AVSS": (bottom - 2.0, split - 0.3), "AVDD": (split + 0.3, roof + 2.0)}
+    straps = {}
+    for net, (low, high) in halves.items():
+        count = math.ceil((high - low + STRAP_GAP) / (STRAP_MAX + STRAP_GAP))
+        tall = (high - low - (count - 1) * STRAP_GAP) / count
+        straps[net] = [(left - 2.0, low + k * (tall + STRAP_GAP), right + 2.0, low + k * (tall + STRAP_GAP) + tall)
+                       for k in range(count)]
+        for strap in straps[net]:
+            rectangle(top, METAL5, *strap)
+            rectangle(top, METAL5_PIN, *strap)
+            top.add(gdstk.Label(net, ((strap[0] + strap[2]) / 2, (strap[1] + strap[3]) / 2),
+                                layer=METAL5_PIN[0], texttype=METAL5_PIN[1]))
+            for x0, x1 in stripes[net]:
+                via(top, 4, x0, max(strap[1], bottom), x1, min(strap[3], roof), net=net)
 
     # inverters above the clamp, each NMOS under its PMOS on a shared output bus
     nmos_base = clamp_top + SOURCE_GAP
@@ -455,8 +461,8 @@ def draw():
     (x0, y0), (x1, y1) = top.bounding_box()
     print(f"outline {x1 - x0:.1f} um x {y1 - y0:.1f} um, ({x0:.2f}, {y0:.2f}) to ({x1:.2f}, {y1:.2f})")
     for net in ("AVDD", "AVSS"):
-        print(f"{net} strap on Metal5: x {straps[net][0]:.2f} to {straps[net][2]:.2f}, "
-              f"y {straps[net][1]:.2f} to {straps[net][3]:.2f}")
+        for strap in straps[net]:
+            print(f"{net} strap on Metal5: x {strap[0]:.2f} to {strap[2]:.2f}, y {strap[1]:.2f} to {strap[3]:.2f}")
     print(f"TopMetal1 of the capacitors from y {avdd_rail[1]:.2f} up")
     for net in ("AVDD", "AVSS"):
         counts = [len(cut_counts.get((net, VIAS[level]), ())) for level in range(1, 5)]

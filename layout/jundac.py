@@ -18,7 +18,7 @@ MACRO = (438.0, 445.0)
 # and its TopMetal1 capacitor plates stay clear of the AVSS riser.
 DRAWN = {
     "pad_network": (230.0, 40.0),
-    "esd_clamp": (10.0, 100.0),
+    "esd_clamp": (10.0, 70.0),
     "unit_array": (230.0, 240.0),
 }
 
@@ -42,10 +42,10 @@ PIN_LENGTH = 10.0
 
 # TopMetal1 from every block strap to its bar: (block, net, x window as
 # fractions, highest TopMetal1 in the block's own coordinates). The clamp's
-# capacitor plates take TopMetal1 from 52.5 um up.
+# capacitor plates take TopMetal1 from 81.9 um up.
 TAPS = [
-    ("esd_clamp", "AVSS", (0.0, 0.5), 50.8),
-    ("esd_clamp", "AVDD", (0.5, 1.0), 50.8),
+    ("esd_clamp", "AVSS", (0.0, 0.5), 80.2),
+    ("esd_clamp", "AVDD", (0.5, 1.0), 80.2),
     ("pad_network", "AVSS", (0.0, 1.0), None),
     ("pad_network", "PAD", (0.0, 1.0), None),
     ("pad_network", "AVDD", (0.0, 1.0), None),
