@@ -115,8 +115,9 @@ signoff: logic extract
 
 # crossings of the ranges that the locked corners leave out, outside CI
 CROSSINGS = build/crossings
+CROSSING_JOBS ?= 2
 CROSSING_NAMES = ss_high_cold ss_high_hot ff_low_cold ff_low_hot ff_wcs_hot ss_bcs_hot tt ss ff
-crossing_command = $(strip signoff sim benches/crossings.toml $(2) --corner $(1) $(3) --out $(CROSSINGS)/$(1)/sim -j 2)
+crossing_command = $(strip signoff sim benches/crossings.toml $(2) --corner $(1) $(3) --out $(CROSSINGS)/$(1)/sim -j $(CROSSING_JOBS))
 
 # a failed run is written down and the next one goes on, so that the record shows every crossing
 define crossing
