@@ -163,8 +163,9 @@ matrix table gives, for each stress, the largest magnitude over every corner
 and temperature of AVDD - AVSS at the core, of CORE against AVSS, AVDD and
 the switch gates, and PAD against both pins with its sign. Project rows hold
 the four core figures under 5.0 V. The same stresses at 4 kV are run outside
-CI by ``make crossings`` (doc/crossings.rst), where CORE - AVSS and CORE -
-AVDD pass 5.0 V.
+CI by ``make crossings`` (doc/crossings.rst), where every core figure stays
+under 5.0 V too: at worst CORE - AVDD 4.60 V under PAD negative to AVDD,
+with ss transistors against bcs passives at 85 C.
 
 .. image:: plots/tlp.png
 
@@ -231,7 +232,7 @@ primary PMOS in its n-well above, the secondaries and the rppd at the top.
 
 .. image:: plots/esd_clamp.png
 
-The drawn clamp (layout/esd_clamp.py): the clamp NMOS in four rows below,
+The drawn clamp (layout/esd_clamp.py): the clamp NMOS in eight rows below,
 the inverters above it, and the capacitors and resistors at the top.
 
 .. image:: plots/jundac.png

@@ -323,8 +323,11 @@ model, the flow and the datasheet.
        switch gate, the clamp's voltage plus the secondary NMOS diode's drop.
      - major
      - Rows of the project's own for all six stresses at 2 kV, 4 kV as
-       stretch rows run by ``make crossings``. The secondary NMOS grew from 100 to 400 um, which brings
-       that stress to 4.02 V at ss, 85 C.
+       stretch rows run by ``make crossings``. The secondary NMOS grew from 100 to 400 um, which brought
+       that stress to 4.02 V at ss, 85 C. The clamp then doubled to
+       8000 um for the 4 kV rows, which all meet (at worst CORE - AVDD
+       4.60 V, ss transistors against bcs passives, 85 C), and the 2 kV
+       figure fell to 3.76 V.
      - ``matrix`` bench rows ``matrix_*`` at every corner, -40 C and 85 C,
        and the 4 kV rows in doc/crossings.rst.
      - yes
@@ -347,8 +350,8 @@ model, the flow and the datasheet.
      - AVDD- to AVSS runs through the clamp NMOS's drain junction at about
        three times IMAX per schematic copy.
      - minor
-     - The drawn clamp has 800 fingers, four times the schematic's copies,
-       so each carries under IMAX at 2 kV.
+     - The drawn clamp has 1600 fingers, four times the schematic's
+       copies, so each carries under IMAX at 2 kV.
      - ``matrix`` stress 6 on the merged extraction of the clamp.
      - yes
    * - 34

@@ -43,7 +43,9 @@ Drawn blocks
 Both blocks are drawn by gdstk scripts on the kit's layers
 (``layout/pad_network.py`` and ``layout/esd_clamp.py``) and bring AVDD, AVSS
 and, for the pad network, PAD up to labelled Metal5 straps across the whole
-block, each under 30 um wide so that it needs no slits.
+block, each under 30 um wide so that it needs no slits. The clamp's straps
+cover its lower half (AVSS) and upper half (AVDD), each split in two with a
+2 um gap.
 
 .. list-table::
    :header-rows: 1
@@ -58,8 +60,8 @@ block, each under 30 um wide so that it needs no slits.
        AVSS), 22 Metal3 and Metal4 columns alternating PAD and the supply,
        the rppd, and 100 PMOS and 400 NMOS secondary fingers of 1 um
    * - esd_clamp
-     - 181.4 um by 127.8 um
-     - 800 clamp fingers of 5 um at L 0.5 um in four rows with a substrate
+     - 181.4 um by 157.2 um
+     - 1600 clamp fingers of 5 um at L 0.5 um in eight rows with a substrate
        tap under every source bus, the three inverters, the capacitors on
        TopMetal1 and MIM, and the detector and bleeder resistors drawn as
        straight segments
@@ -72,7 +74,7 @@ Both blocks are signed off, and every DAC bench simulates them, on Magic's
 netlist after ``tools/merge_fingers.py`` has merged identical parallel
 fingers into one instance with ``m`` equal to their count and their mean
 drawn junction areas and perimeters (``make extract``: 4001 pad network
-devices into 5, 1014 clamp devices into 28). The resistors of the clamp are
+devices into 5, 1814 clamp devices into 28). The resistors of the clamp are
 written straight in the schematic, with the kit's effective length of the
 bent originals (266 kohm either way in a plain ngspice run).
 
@@ -104,24 +106,26 @@ the rows read.
      - 3.983
    * - clamp, AVDD - AVSS at 1.33 A (V)
      - 4.0
-     - 2.561
-     - 2.565
-     - 2.562
+     - 1.850
+     - 1.849
+     - 1.848
    * - clamp, AVDD - AVSS at 2.67 A (V)
      - none
-     - 3.961
-     - 4.061
-     - 3.900
+     - 2.566
+     - 2.571
+     - 2.567
 
 The datasheet's TLP table and ``doc/plots/tlp.png`` give every point of the
-last whole run.
+last whole run. The 4000 um clamp of the first drawn revision read 2.561 V at
+1.33 A and 3.961 V at 2.67 A at tt; the 8000 um clamp reads 1.850 V and
+2.566 V.
 
 Clamp
 -----
 
 The detector is an rhigh of 266 kohm from AVDD and a 5.0 pF cap_cmim to AVSS
 (RC 1.33 us at typical, 0.78 us at bcs and 85 C, 2.12 us at wcs and -40 C).
-Three sg13_hv inverters drive the gate of a 4000 um clamp NMOS at L 0.5 um.
+Three sg13_hv inverters drive the gate of an 8000 um clamp NMOS at L 0.5 um.
 The first inverter trips at 0.75 AVDD at typical. The gate driver has 800 um
 of PMOS, and a 3 pF cap_cmim from AVDD to the clamp gate couples the gate up
 with the first few hundred picoseconds of a fast edge, before the driver has
@@ -147,7 +151,7 @@ the logic, and draws the AVDD, AVSS and PAD buses. Each bus is a TopMetal2
 bar over its net's Metal5 straps in the pad network, and each block strap
 reaches its bar through TopMetal1 strips with TopVia1 arrays onto the strap
 and TopVia2 arrays into the bar. Every bar and strip is at most 29 um wide,
-so that no TopMetal needs slits. The clamp sits 60 um higher than the pad
+so that no TopMetal needs slits. The clamp sits 30 um higher than the pad
 network, so that its AVDD strap lies under the AVDD bar and the TopMetal1
 strip of its AVSS strap stays clear of its TopMetal1 capacitor plates. The
 kit's KLayout deck finds no violation in build/gds/jundac.gds with every
@@ -173,18 +177,18 @@ evenly along its length, which counts as a third of that length on the bar.
      - Budget (ohm)
    * - AVDD pin to AVDD_CL
      - xbusvdd
-     - 0.0366
-     - 0.0514
+     - 0.0379
+     - 0.0525
      - none
    * - AVDD_CL to AVDD_PD
      - xbusvpd
-     - 0.0404
-     - 0.0569
+     - 0.0417
+     - 0.0581
      - 0.10
    * - AVSS_CL to AVSS pin
      - xbusscl
-     - 0.0264
-     - 0.0339
+     - 0.0206
+     - 0.0267
      - 0.10
    * - AVSS_PD to AVSS pin
      - xbusspd
@@ -206,7 +210,8 @@ AVSS_PD. With the buses, the AVDD pin peak at ss, 85 C rises from 2.93 to
 2.97 V at 2 kV and from 4.58 to 4.67 V at 4 kV, and PAD from 5.47 to 5.63 V
 and from 8.71 to 9.02 V (mid tester, ``signoff sim signoff/jundac.toml hbm
 --corner ss --at hbm_kv=2,4 --at temp=85`` against the same with every bus
-segment at 1 uohm).
+segment at 1 uohm). Those two runs were made with the 4000 um clamp and
+were not repeated on the 8000 um clamp.
 
 JS-001 pin matrix
 -----------------
@@ -261,34 +266,80 @@ With the first drawn revision, PAD negative to AVDD put 4.58 V between CORE
 and the switch gates at ss, 85 C, 2 kV: the clamp's 2.87 V plus 1.71 V
 across the 100 um secondary NMOS, which carried the 18 mA that R_s let
 through from a PAD 4.4 V below AVSS. That left 0.42 V to the 5.0 V row. The
-secondary NMOS now has 400 fingers, and the same stress gives 4.02 V, 1.14 V
+secondary NMOS grew to 400 fingers, and the same stress gave 4.02 V, 1.14 V
 of it across the secondary (``signoff sim signoff/jundac.toml matrix
 --corner ss --at hbm_kv=2 --at stress=4 --at temp=85``). The trade is
-junction capacitance and leakage on CORE and 9.5 um of block height. The
-zero-code, settling and linearity rows of the last whole run stay met, with
-the figures that the datasheet lists. R_s was left at 150 ohm, because a
-larger R_s costs headroom at 3.0 V, and the clamp at 4000 um.
+junction capacitance and leakage on CORE and 9.5 um of block height.
 
-At 2 kV, ss, 85 C, the largest figures are AVDD - AVSS 2.88 V (stress 5),
-CORE - AVSS 3.62 V (stress 1) and CORE - AVDD and CORE - SW 4.02 V (stress 4).
-At 4 kV the same conditions give 4.48 V, 5.29 V and 6.01 V: the last two
-miss the stretch bound. With ss transistors against bcs passives at 85 C
-the 2 kV figures are 2.94, 3.64 and 4.07 V and the 4 kV ones 4.48, 5.32 and
-6.10 V (doc/crossings.rst).
+With the 4000 um clamp, the 4 kV stretch rows still missed: CORE - AVSS
+5.32 V under PAD positive to AVSS and CORE - AVDD 6.10 V under PAD negative
+to AVDD, with ss transistors against bcs passives at 85 C. Each is the
+clamp's voltage at the tester's peak plus one secondary drop, and the clamp's
+voltage is the larger term. Plain ngspice runs of the matrix deck during
+design weighed the levers at that condition:
+
+.. list-table:: Stress 1 CORE - AVSS and stress 4 CORE - AVDD at 4 kV, ss_bcs_hot, 85 C
+   :header-rows: 1
+
+   * - Change from the 4000 um clamp
+     - Stress 1 (V)
+     - Stress 4 (V)
+     - Cost
+   * - none
+     - 5.32
+     - 6.10
+     -
+   * - R_s 150 to 450 ohm
+     - 5.21
+     - 5.71
+     - headroom at 3.0 V, and R_s carries the DAC current
+   * - secondary NMOS 400 to 1600 um
+     - not run
+     - 5.65
+     - four times the CORE junction capacitance and leakage
+   * - clamp 6000 um
+     - 4.25
+     - 5.03
+     - two more rows of fingers
+   * - clamp 8000 um
+     - 4.08
+     - 4.56
+     - four more rows, 29.4 um of block height, idle and power-up
+       current
+
+R_s and the secondaries move stress 4 by a few hundred millivolts at most,
+while the clamp width moves both stresses. The clamp doubled to 8000 um
+(``doc/failures/matrix_4kv_core.rst``), with R_s, the secondaries, the
+driver and the gate capacitor unchanged. Its TLP voltage at 1.33 A fell from
+2.56 to 1.85 V.
+
+On the 8000 um clamp, ``make crossings`` (doc/crossings.rst) meets every
+4 kV row at tt, ss and ff, -40 C and 85 C, and with ss transistors against
+bcs passives at 85 C. The largest figures there are AVDD - AVSS 3.63 V,
+CORE - AVSS 4.14 V (stress 1), CORE - AVDD 4.60 V and CORE - SW 4.48 V
+(stress 4), all with ss transistors against bcs passives at 85 C. In the
+whole run of ``signoff run signoff/jundac.toml`` the 2 kV rows give, at
+ss, 85 C, AVDD - AVSS 2.91 V (stress 4), CORE - AVSS 3.37 V (stress 1),
+CORE - AVDD 3.76 V and CORE - SW 3.19 V (stress 4), against 2.88, 3.62,
+4.02 and 4.02 V with the 4000 um clamp. Every 2 kV figure has at least
+1.2 V of margin to its row. At 2 kV the switch gates no longer follow AVDD
+through the whole stress 4 peak, so CORE - SW sits 0.57 V under CORE -
+AVDD; at 4 kV, ss, 85 C the two are equal again (4.39 V).
 
 Release of the clamp
 --------------------
 
 After the tester's peak the clamp stays fully on while the detector holds
 its input low, then releases in one step. At ss, 85 C, 2 kV, AVDD - AVSS at
-the core climbs from 0.78 V to about 1.1 V within 30 ns at 0.79 us and peaks
-at 1.39 V while the chain turns the clamp partly on again, for stresses 1, 4
-and 5 alike. At 4 kV the late peak is 1.61 to 1.63 V at 0.93 us for the same
-three stresses. The AVDD-positive stress, which has no diode drop in its
-path, releases exactly like the PAD stresses, because the release is set by
-the detector and the tester's remaining current, not by the path. Stresses
-2, 3 and 6 do not run through the clamp's channel and show no step. These
-figures come from the matrix runs above (``--at stress=1,4,5``).
+the core peaks late at 1.27 to 1.28 V at 0.94 us for stresses 1, 4 and 5
+alike, and at 4 kV at 1.39 V at 0.83 us. With ss transistors against bcs
+passives at 85 C, 4 kV, the late peak is 1.88 to 1.89 V at 0.67 to 0.81 us.
+The AVDD-positive stress, which has no diode drop in its path, releases
+like the PAD stresses, because the release is set by the detector and the
+tester's remaining current, not by the path. Stresses 2, 3 and 6 do not run
+through the clamp's channel and show no step. These figures come from the
+matrix runs of the whole sign-off run (2 kV) and of ``make crossings``
+(4 kV), on the 8000 um clamp.
 
 Gate capacitor trade
 --------------------
@@ -296,14 +347,19 @@ Gate capacitor trade
 Without the gate capacitor the fast-edge tester lifted AVDD to 4.80 V at
 4 kV with ss transistors against bcs passives at 85 C, 0.2 V under the
 5.0 V row (``doc/failures/clamp_fast_edge.rst``). The 3 pF capacitor costs
-about 2000 um2 of cap_cmim, a third of the decoupling capacitor. The 4 kV
-peak is now set by the clamp's on-voltage at the tester's peak current, so
-only a wider clamp would lower it further.
+about 2000 um2 of cap_cmim, a third of the decoupling capacitor. With it,
+the 4 kV peak was set by the clamp's on-voltage at the tester's peak
+current, which the wider clamp then lowered: the hbm bench's AVDD peak at
+ss, 85 C, 4 kV went from 4.67 to 3.45 V. In plain ngspice runs during
+design, a 4.5 pF capacitor on the 8000 um clamp lowered the 4 kV matrix
+figures by 0.17 V (stress 1) and 0.06 V (stress 4), already within their
+rows, so the capacitor stayed at 3 pF.
 
 The capacitor carries no DC current, and the idle current does not change.
-It adds to the current through the clamp during a slow power-up. Both
-clamp rows were run with ``signoff sim signoff/jundac.toml clamp_idle`` and
-``clamp_powerup`` at each corner.
+It adds to the current through the clamp during a slow power-up. The first
+three rows below were run on the 4000 um clamp with ``signoff sim
+signoff/jundac.toml clamp_idle`` and ``clamp_powerup`` at each corner; the
+last two come from the whole sign-off run on the 8000 um clamp.
 
 .. list-table::
    :header-rows: 1
@@ -328,10 +384,21 @@ clamp rows were run with ``signoff sim signoff/jundac.toml clamp_idle`` and
      - 1.37
      - 0.61
      - 100
+   * - Idle current at 3.6 V, 85 C, 8000 um clamp (uA)
+     - 0.021
+     - 0.006
+     - 0.086
+     - 1.0
+   * - Power-up peak, 100 us ramp, 8000 um clamp (uA)
+     - 0.94
+     - 1.70
+     - 0.83
+     - 100
 
 With ff transistors against wcs passives at 85 C (``signoff sim
 benches/crossings.toml clamp_powerup --corner ff_wcs_hot``) the power-up
-peak is 0.78 uA and the idle current 0.058 uA.
+peak was 0.78 uA on the 4000 um clamp and is 1.00 uA on the 8000 um clamp
+(doc/crossings.rst).
 
 HBM testbench
 -------------
@@ -583,16 +650,21 @@ Hold through the tail
 The first inverter trips below its 0.75 AVDD target at -40 C (0.714 AVDD at
 ss and 0.745 at ff, 3.0 V, in plain ngspice runs of the clamp schematic).
 What the target stands for is the hold through the discharge tail, and that
-is measured directly. The clamp stays fully on until 0.66 to 1.10 us into
-the discharge, and from then on regulates AVDD in short bumps while the
-detector charges. The late AVDD peak after 0.5 us is at most 1.98 V at 2 kV
-and 2.35 V at 4 kV, both with ss transistors against bcs passives at 85 C,
-more than 2.6 V under the 5.0 V row. The lower trip point at -40 C therefore
+is measured directly. On the 8000 um clamp, the hbm bench's clamp stays
+fully on until 0.79 to 1.43 us into the discharge over the three corners
+of the whole sign-off run, and from then on regulates AVDD in short bumps
+while the detector charges. The late AVDD peak after 0.5 us is at most
+1.66 V at 2 kV and 1.88 V at 4 kV, both with ss transistors against bcs
+passives at 85 C (``make crossings``), more than 3.1 V under the 5.0 V
+row. The lower trip point at -40 C therefore
 needs no change.
 
 Open points
 -----------
 
-Oxide stress is not modelled. At 4 kV with ss transistors at 85 C, PAD
-reaches 8.7 V, which the primary NMOS diode sees from drain to gate, and
-CORE reaches 5.4 V across the switches.
+Oxide stress is not modelled. In the hbm bench at 4 kV with ss
+transistors at 85 C, PAD reaches 7.4 V, which the primary NMOS diode sees
+from drain to gate, and CORE 3.9 V. In the pin matrix at 4 kV, PAD - AVDD
+reaches -11.1 V under PAD negative to AVDD (ss, 85 C), across the primary
+PMOS diode's gate oxide, and PAD - AVSS 7.2 V under PAD positive to AVSS
+(doc/crossings.rst runs).

@@ -46,10 +46,10 @@ the same figures.
 | settling | at most 200 ns | 93.9 ns | 94.6 ns (ss) | settling, worse of the rising and falling full-scale steps, from the clock edge |
 | zero_code | at most 0.39 uA | 0.008 uA | 0.030 uA (ff) | leakage, code 0 after reset, 3.6 V, 85 C |
 | power | at most 8 mW | 3.49 mW | (tt only) | power, full scale, 50 MHz clock; with the routed logic's 78 uW the goal's total is 3.57 mW |
-| hbm_2kv | below 5.0 V | 2.77 V | 2.97 V (ss, 85 C) | hbm, AVDD pin peak over the 3.2 us record, worse of two testers, -40 C and 85 C |
-| hbm_4kv (stretch) | below 5.0 V | 4.28 V | 4.67 V (ss, 85 C) | hbm at 4 kV, worse of two testers, -40 C and 85 C |
-| clamp_idle | below 1 uA | 0.013 uA | 0.052 uA (ff) | clamp_idle, extracted clamp, 3.6 V, 85 C |
-| clamp_powerup | below 100 uA | 0.82 uA | 1.45 uA (ss) | clamp_powerup, extracted clamp, 100 us ramp |
+| hbm_2kv | below 5.0 V | 2.82 V | 2.92 V (ss, 85 C) | hbm, AVDD pin peak over the 3.2 us record, worse of two testers, -40 C and 85 C |
+| hbm_4kv (stretch) | below 5.0 V | 3.34 V | 3.45 V (ss, 85 C) | hbm at 4 kV, worse of two testers, -40 C and 85 C |
+| clamp_idle | below 1 uA | 0.021 uA | 0.086 uA (ff) | clamp_idle, extracted clamp, 3.6 V, 85 C |
+| clamp_powerup | below 100 uA | 0.94 uA | 1.70 uA (ss) | clamp_powerup, extracted clamp, 100 us ramp |
 | model_inl | at most 0.15 LSB | 0.0005 LSB | (tt only) | model, worst of 5 mismatch samples, model against transistors of the same sample |
 | sfdr (stretch) | at least 50 dBc | 62.9 dBc | 62.9 dBc | spectrum, fitted model at 1 MS/s, 100.586 kHz |
 | logic_bench | 0 | 0 failures | (no corners) | logic, every code and a reset in mid-sequence against a reference model |
@@ -61,18 +61,18 @@ Rows of the project's own, worst over tt, ss and ff in the same run:
 
 | Row | Limit | Figure | Bench |
 |---|---|---|---|
-| hbm_tester_current | 0.60 to 0.74 A/kV | 0.642 to 0.669 A/kV | hbm, both testers into a short |
-| hbm_tester_rise | 2 to 10 ns | 2.056 to 5.768 ns | hbm, both testers |
+| hbm_tester_current | 0.60 to 0.74 A/kV | 0.642 to 0.668 A/kV | hbm, both testers into a short |
+| hbm_tester_rise | 2 to 10 ns | 2.056 to 5.766 ns | hbm, both testers |
 | hbm_tester_decay | 130 to 170 ns | 141.5 to 151.6 ns | hbm, both testers |
 | hbm_fast_edge | 2.0 to 2.1 ns | 2.056 ns | hbm, fast-edge tester |
 | hbm_fast_step | at most 0.02 ns | 0.016 ns | hbm, largest time step on the fast edge |
 | hbm_charge | at least 0.9 | 0.998 | hbm, charge into PAD over 100 pF times V |
 | hbm_record | at least 3 us | 3.2 us | hbm |
-| matrix_rail | at most 5.0 V | 2.88 V (ss, 85 C, AVDD+ to AVSS) | matrix, AVDD - AVSS at the core, six stresses at 2 kV |
-| matrix_core_avss | at most 5.0 V | 3.62 V (ss, 85 C, PAD+ to AVSS) | matrix, CORE - AVSS |
-| matrix_core_avdd | at most 5.0 V | 4.02 V (ss, 85 C, PAD- to AVDD) | matrix, CORE - AVDD |
-| matrix_core_gate | at most 5.0 V | 4.02 V (ss, 85 C, PAD- to AVDD) | matrix, CORE against the switch gates SW0 to SW11 |
-| matrix_tester_current, _rise, _decay, _step, matrix_charge, matrix_record | as the hbm rows, rise 2.0 to 2.1 ns | 0.642 A/kV, 2.056 to 2.056 ns, 151.3 to 151.6 ns, 0.016 ns, 0.997, 3.2 us | matrix, fast-edge tester, in magnitude |
+| matrix_rail | at most 5.0 V | 2.91 V (ss, 85 C, PAD- to AVDD) | matrix, AVDD - AVSS at the core, six stresses at 2 kV |
+| matrix_core_avss | at most 5.0 V | 3.37 V (ss, 85 C, PAD+ to AVSS) | matrix, CORE - AVSS |
+| matrix_core_avdd | at most 5.0 V | 3.76 V (ss, 85 C, PAD- to AVDD) | matrix, CORE - AVDD |
+| matrix_core_gate | at most 5.0 V | 3.19 V (ss, 85 C, PAD- to AVDD) | matrix, CORE against the switch gates SW0 to SW11 |
+| matrix_tester_current, _rise, _decay, _step, matrix_charge, matrix_record | as the hbm rows, rise 2.0 to 2.1 ns | 0.642 A/kV, 2.056 to 2.056 ns, 151.0 to 151.6 ns, 0.016 ns, 0.997, 3.2 us | matrix, fast-edge tester, in magnitude |
 | shifter_overlap | 0 ns | 0 ns | level_shifter, AVDD 3.6 V, -40 C and 85 C |
 | shifter_pulldown_margin | at least 1.5 | 3.42 (ss, -40 C) | level_shifter, AVDD 3.6 V |
 | sequencing_pad | at most 0.39 uA | 0.23 uA (ss) | sequencing, AVDD ramped with DVDD at 0, then DVDD with RST_N low |
@@ -84,7 +84,7 @@ Rows of the project's own, worst over tt, ss and ff in the same run:
 | bias_filter_tau (stretch, recorded only) | none | 279 ns at tt, 258 to 299 ns | bias_filter, VBP against a small-signal reference current |
 | array_weights | at most 0.15 LSB | 0.061 LSB (tt, sample 2) | array_weights in `signoff/unit_array.toml`, extracted array |
 | tlp_pad_1p33a | at most 3.0 V | 2.516 V (ss) | tlp_pad in `signoff/pad_network.toml`, merged extraction |
-| tlp_clamp_1p33a | at most 4.0 V | 2.565 V (ss) | tlp_clamp in `signoff/esd_clamp.toml`, merged extraction |
+| tlp_clamp_1p33a | at most 4.0 V | 1.850 V (tt) | tlp_clamp in `signoff/esd_clamp.toml`, merged extraction |
 
 The planted faults are the decoder comparing with greater-or-equal (logic
 bench), the shifter's latch pull-downs at 2 um (shifter_pulldown_margin),
@@ -97,11 +97,13 @@ netlist is held to its schematic by LVS and its behaviour by the clamp rows.
 
 The unit array's, the pad network's and the clamp's own runs gave zero DRC
 errors and an LVS match. The hbm bench's late AVDD peak (after 0.5 us) is at
-most 1.88 V at 2 and 4 kV over the three corners, and PAD and CORE peak at
-9.02 V and 5.39 V (ss, 85 C, 4 kV). The pin matrix at 4 kV, run by `make
-crossings` outside CI, misses its stretch bound on CORE: 5.32 V against AVSS
-for PAD+ to AVSS and 6.10 V against AVDD for PAD- to AVDD (ss transistors,
-bcs passives, 85 C), while AVDD - AVSS at the core holds at 4.48 V. The
+most 1.58 V at 2 and 4 kV over the three corners, and PAD and CORE peak at
+7.36 V and 3.90 V (ss, 85 C, 4 kV). The pin matrix at 4 kV, run by `make
+crossings` outside CI, meets every stretch row at tt, ss, ff and with ss
+transistors against bcs passives at 85 C: at worst AVDD - AVSS 3.63 V,
+CORE - AVSS 4.14 V (PAD+ to AVSS), CORE - AVDD 4.60 V and CORE - SW 4.48 V
+(PAD- to AVDD), all at that last condition (doc/crossings.rst). The clamp
+was doubled to 8000 um for those rows (doc/failures/matrix_4kv_core.rst). The
 discharge figures come from compact models without snapback or
 self-heating. No block holds a feedback amplifier or a self-biased loop (the
 bias is driven from IREF), so no stability or start-up row applies.
@@ -146,7 +148,8 @@ transmission-line-pulse row on the block alone (100 ns pulses, 2 ns edges).
 Every drawn gate finger is one device in Magic's netlist, so the drawn
 diodes keep the schematic's copy counts (2000 PMOS fingers of 2 um, 1500
 NMOS fingers of 1 um, 100 and 400 secondary fingers of 1 um) and the clamp
-has 800 fingers of 5 um. `make extract` writes Magic's netlists and merges
+has 1600 fingers of 5 um (8000 um, widened from 4000 um for the 4 kV pin
+matrix, doc/failures/matrix_4kv_core.rst). `make extract` writes Magic's netlists and merges
 identical parallel fingers into one instance with `m` equal to their count
 and the mean of their drawn junction areas and perimeters
 (`tools/merge_fingers.py`). Both blocks are signed off on the merged
@@ -155,11 +158,11 @@ netlists, and every DAC bench simulates them.
 | Block | Outline | TLP row | tt | Worst of tt, ss, ff |
 |---|---|---|---|---|
 | pad_network | 197.8 um by 131.0 um | PAD - AVDD at 1.33 A at most 3.0 V | 2.510 V | 2.516 V (ss) |
-| esd_clamp | 181.4 um by 127.8 um | AVDD - AVSS at 1.33 A at most 4.0 V | 2.561 V | 2.565 V (ss) |
+| esd_clamp | 181.4 um by 157.2 um | AVDD - AVSS at 1.33 A at most 4.0 V | 1.850 V | 1.850 V (tt) |
 
 The figures are those of `signoff run signoff/pad_network.toml` and
 `signoff run signoff/esd_clamp.toml` on the merged extractions. At 2.67 A
-the pad network reads 3.98 to 4.02 V and the clamp 3.90 to 4.06 V.
+the pad network reads 3.98 to 4.02 V and the clamp 2.57 V.
 
 `layout/jundac.py` (`make floorplan`, part of `make layout`) places the
 drawn blocks in build/gds/jundac.gds, outlines the bias mirror, the cascode
@@ -178,9 +181,9 @@ while the core takes its supplies at the clamp.
 
 | Segment | Typical (ohm) | High (ohm) | Budget (ohm) |
 |---|---|---|---|
-| AVDD pin to AVDD_CL | 0.0366 | 0.0514 | none |
-| AVDD_CL to AVDD_PD | 0.0404 | 0.0569 | 0.10 |
-| AVSS_CL to AVSS pin | 0.0264 | 0.0339 | 0.10 |
+| AVDD pin to AVDD_CL | 0.0379 | 0.0525 | none |
+| AVDD_CL to AVDD_PD | 0.0417 | 0.0581 | 0.10 |
+| AVSS_CL to AVSS pin | 0.0206 | 0.0267 | 0.10 |
 | AVSS_PD to AVSS pin | 0.0580 | 0.0792 | 0.10 |
 | PAD pin to PAD_D | 0.0312 | 0.0434 | 0.05 |
 
@@ -233,10 +236,10 @@ specification's ranges that the sign-off corners leave out (the corners in
 `benches/crossings.toml`), and the pin matrix at tt, ss and ff for its 4 kV
 stretch rows, which CI leaves out for its time. It writes the results to
 `doc/crossings.rst` and exits non-zero when any row there is missed or not
-measured, after the record is written. It is not part of CI and took about half an hour
-with two runs at once; its last run missed only the three 4 kV CORE
-rows listed in `signoff/pending`. `make drc-macro` runs the kit's DRC on the
-floorplan, also outside CI.
+measured, after the record is written. It is not part of CI. Its last run
+took 11.5 minutes with eight runs at once (`make crossings
+CROSSING_JOBS=8`, 35 CPU-minutes) and met every row. `make drc-macro`
+runs the kit's DRC on the floorplan, also outside CI.
 
 Also outside CI: `make plots` makes the datasheet's plots from their own
 runs (about 8 minutes on 2 cores), `make datasheet` writes the datasheet's
