@@ -292,11 +292,12 @@ design weighed the levers at that condition:
    * - R_s 150 to 450 ohm
      - 5.21
      - 5.71
-     - headroom at 3.0 V, and R_s carries the DAC current
+     - 0.3 V more drop of the 1 mA DAC current, headroom at 3.0 V
    * - secondary NMOS 400 to 1600 um
      - not run
      - 5.65
-     - four times the CORE junction capacitance and leakage
+     - four times the secondary NMOS's junction capacitance and leakage
+       on CORE
    * - clamp 6000 um
      - 4.25
      - 5.03
@@ -322,9 +323,11 @@ whole run of ``signoff run signoff/jundac.toml`` the 2 kV rows give, at
 ss, 85 C, AVDD - AVSS 2.91 V (stress 4), CORE - AVSS 3.37 V (stress 1),
 CORE - AVDD 3.76 V and CORE - SW 3.19 V (stress 4), against 2.88, 3.62,
 4.02 and 4.02 V with the 4000 um clamp. Every 2 kV figure has at least
-1.2 V of margin to its row. At 2 kV the switch gates no longer follow AVDD
-through the whole stress 4 peak, so CORE - SW sits 0.57 V under CORE -
-AVDD; at 4 kV, ss, 85 C the two are equal again (4.39 V).
+1.2 V of margin to its row. Under stress 4 at 2 kV, CORE - SW now sits
+0.57 V under CORE - AVDD, where the two were equal with the 4000 um clamp;
+at 4 kV, ss, 85 C they are equal (4.39 V). The unpowered switch gates
+follow AVDD through the shifters; why they stay further under it at the
+lower peak was not examined in the waveforms.
 
 Release of the clamp
 --------------------
