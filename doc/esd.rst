@@ -325,9 +325,9 @@ CORE - AVDD 3.76 V and CORE - SW 3.19 V (stress 4), against 2.88, 3.62,
 4.02 and 4.02 V with the 4000 um clamp. Every 2 kV figure has at least
 1.2 V of margin to its row. Under stress 4 at 2 kV, CORE - SW now sits
 0.57 V under CORE - AVDD, where the two were equal with the 4000 um clamp;
-at 4 kV, ss, 85 C they are equal (4.39 V). The unpowered switch gates
-follow AVDD through the shifters; why they stay further under it at the
-lower peak was not examined in the waveforms.
+at 4 kV, ss, 85 C they are equal (4.39 V). The switch gates sit near AVDD
+in the unpowered macro; why they stay further under it at the lower peak
+was not examined in the waveforms.
 
 Release of the clamp
 --------------------
