@@ -26,7 +26,7 @@ draws its own mismatch.
 
 Figures from a whole run of `signoff run signoff/jundac.toml -j 8` on
 8 cores, which ended SIGNOFF PASS (spec 39 of 39, goals 1 of 1, faults 4 of
-4) in the clean-clone CI run of commit 46adb8b, with
+4) in the clean-clone CI run of commit 21bc09f, with
 ss at 3.0 V and -40 C and ff at 3.6 V and 85 C unless the row sets its own
 condition, and tt at 3.3 V, DVDD 1.2 V, 27 C. Every DAC bench simulates the
 drawn blocks from their layouts (the unit array's Magic extraction,
@@ -110,32 +110,32 @@ bias is driven from IREF), so no stability or start-up row applies.
 
 ### CPU time
 
-Times of the clean-clone `.ci/run` of commit 46adb8b (8 cores, empty HOME),
-which took 33 minutes and 209 CPU-minutes in all: setup, build and tests,
+Times of the clean-clone `.ci/run` of commit 21bc09f (8 cores, empty HOME),
+which took 31 minutes and 203 CPU-minutes in all: setup, build and tests,
 the three block configurations in about a minute, and `signoff run
-signoff/jundac.toml -j 8` with 1,389 s of spec and 420 s of faults. Each
+signoff/jundac.toml -j 8` with 1,370 s of spec and 368 s of faults. Each
 run's time is read from its folder in build/signoff/jundac/spec (the first
 file of the run to the last), with eight runs at once.
 
 | Bench | Runs | Summed run time, eight at once (s) |
 |---|---|---|
-| linearity | 60 | 8,097 |
-| model | 5 | 636 |
-| matrix | 36 | 526 |
-| hbm | 12 | 506 |
-| function | 3 | 443 |
-| spectrum | 3 | 386 |
-| settling | 3 | 132 |
-| leakage | 3 | 72 |
-| sequencing | 3 | 64 |
-| power | 1 | 42 |
-| level_shifter, clamp_idle, clamp_powerup, bias_filter, flow, logic | 17 | 14 |
-| faults (10 model runs, level_shifter, logic) | | 420 s wall |
+| linearity | 60 | 7,965 |
+| model | 5 | 672 |
+| matrix | 36 | 487 |
+| function | 3 | 476 |
+| hbm | 12 | 462 |
+| spectrum | 3 | 405 |
+| settling | 3 | 136 |
+| leakage | 3 | 76 |
+| sequencing | 3 | 69 |
+| power | 1 | 38 |
+| level_shifter, clamp_idle, clamp_powerup, bias_filter, flow, logic | 17 | 11 |
+| faults (10 model runs, level_shifter, logic) | | 368 s wall |
 
-A linearity run takes 135 s with eight at once. Eight runs at once slow each
+A linearity run takes 133 s with eight at once. Eight runs at once slow each
 other by about 1.4 (98 s each at `-j 8` against 71 s alone, measured with
-the earlier two-vertex ramps), so on a 2-core machine the 209 CPU-minutes
-shrink to about 150, and `.ci/run` is expected to take about 80 minutes
+the earlier two-vertex ramps), so on a 2-core machine the 203 CPU-minutes
+shrink to about 145, and `.ci/run` is expected to take about 80 minutes
 there. The linearity run's own budget of 30 s is still missed (signoff/pending).
 
 ## Pad network, clamp and floorplan
