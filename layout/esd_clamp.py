@@ -265,9 +265,11 @@ def draw():
     for net, (low, high) in halves.items():
         count = math.ceil((high - low + STRAP_GAP) / (STRAP_MAX + STRAP_GAP))
         tall = (high - low - (count - 1) * STRAP_GAP) / count
-        straps[net] = [(left - 2.0, low + k * (tall + STRAP_GAP), right + 2.0, low + k * (tall + STRAP_GAP) + tall)
-                       for k in range(count)]
-        for strap in straps[net]:
+        straps[net] = []
+        for k in range(count):
+            y0 = low + k * (tall + STRAP_GAP)
+            strap = (left - 2.0, y0, right + 2.0, y0 + tall)
+            straps[net].append(strap)
             rectangle(top, METAL5, *strap)
             rectangle(top, METAL5_PIN, *strap)
             top.add(gdstk.Label(net, ((strap[0] + strap[2]) / 2, (strap[1] + strap[3]) / 2),
