@@ -276,7 +276,8 @@ With the 4000 um clamp, the 4 kV stretch rows still missed: CORE - AVSS
 to AVDD, with ss transistors against bcs passives at 85 C. Each is the
 clamp's voltage at the tester's peak plus one secondary drop, and the clamp's
 voltage is the larger term. Plain ngspice runs of the matrix deck during
-design weighed the levers at that condition:
+design, on the merged extractions with their device counts edited, weighed
+the levers at that condition:
 
 .. list-table:: Stress 1 CORE - AVSS and stress 4 CORE - AVDD at 4 kV, ss_bcs_hot, 85 C
    :header-rows: 1
@@ -342,7 +343,7 @@ like the PAD stresses, because the release is set by the detector and the
 tester's remaining current, not by the path. Stresses 2, 3 and 6 do not run
 through the clamp's channel and show no step. These figures come from the
 matrix runs of the whole sign-off run (2 kV) and of ``make crossings``
-(4 kV), on the 8000 um clamp.
+(4 kV), on the extracted blocks with the 8000 um clamp.
 
 Gate capacitor trade
 --------------------
@@ -353,16 +354,17 @@ Without the gate capacitor the fast-edge tester lifted AVDD to 4.80 V at
 about 2000 um2 of cap_cmim, a third of the decoupling capacitor. With it,
 the 4 kV peak was set by the clamp's on-voltage at the tester's peak
 current, which the wider clamp then lowered: the hbm bench's AVDD peak at
-ss, 85 C, 4 kV went from 4.67 to 3.45 V. In plain ngspice runs during
-design, a 4.5 pF capacitor on the 8000 um clamp lowered the 4 kV matrix
-figures by 0.17 V (stress 1) and 0.06 V (stress 4), already within their
-rows, so the capacitor stayed at 3 pF.
+ss, 85 C, 4 kV went from 4.67 to 3.45 V (whole sign-off runs, extracted
+blocks). In plain ngspice runs during design on the merged extractions, a
+4.5 pF capacitor on the 8000 um clamp lowered the 4 kV matrix figures by
+0.17 V (stress 1) and 0.06 V (stress 4), already within their rows, so the
+capacitor stayed at 3 pF.
 
 The capacitor carries no DC current, and the idle current does not change.
 It adds to the current through the clamp during a slow power-up. The first
 three rows below were run on the 4000 um clamp with ``signoff sim
 signoff/jundac.toml clamp_idle`` and ``clamp_powerup`` at each corner; the
-last two come from the whole sign-off run on the 8000 um clamp.
+last two come from the whole sign-off run on the extracted 8000 um clamp.
 
 .. list-table::
    :header-rows: 1
