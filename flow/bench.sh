@@ -10,9 +10,9 @@ mkdir -p "$out"
 # layout, rebuilt only when a source has changed
 make -s flow >&2
 
-# each corner alone
+# each corner alone, with its own extraction
 for corner in slow fast; do
-  JUNDAC_CORNER=$corner JUNDAC_RESULTS=$results \
+  JUNDAC_CORNER=$corner JUNDAC_RESULTS=$results JUNDAC_SPEF="$out/6_final_$corner.spef" \
     openroad -exit -no_init -threads 2 flow/signoff.tcl > "$out/sta_$corner.log" 2>&1 \
     || { tail -n 20 "$out/sta_$corner.log" >&2; exit 1; }
 done

@@ -5,9 +5,10 @@ source /opt/signoff/sdc.tcl
 set period 20.0
 set clock_port [get_ports {inputs[8]}]
 set reset_port [get_ports {inputs[9]}]
-set code_ports {}
-foreach bit {0 1 2 3 4 5 6 7} {
-  lappend code_ports [get_ports "inputs\[$bit\]"]
+# D[7:0] and EN
+set data_ports {}
+foreach bit {0 1 2 3 4 5 6 7 10} {
+  lappend data_ports [get_ports "inputs\[$bit\]"]
 }
 
 create_clock -name clk -period $period $clock_port
@@ -17,14 +18,14 @@ if {[info exists ::clock_tree_built] && $::clock_tree_built} {
   set_propagated_clock [get_clocks clk]
 }
 
-# core logic of the microcontroller on one side, twelve level shifters on the other
+# core logic of the microcontroller on one side, thirteen level shifters on the other
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 set_load 0.025 [all_outputs]
 set_max_fanout 8 [current_design]
 
 set outside [at_mean_arrival clk]
-set_input_delay {*}$outside -max 10.0 $code_ports
-set_input_delay {*}$outside -min 0.5 $code_ports
+set_input_delay {*}$outside -max 10.0 $data_ports
+set_input_delay {*}$outside -min 0.5 $data_ports
 set_output_delay {*}$outside -max 4.0 [all_outputs]
 set_output_delay {*}$outside -min 0.0 [all_outputs]
 

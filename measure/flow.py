@@ -21,9 +21,27 @@ def one_match(pattern, text, what):
     return found[0]
 
 
+# slow with max RC, fast with min RC
+RC_RULES = {"slow": "ihp-sg13g2.max.magic.rules", "fast": "ihp-sg13g2.min.magic.rules"}
+
+
 def timing(text):
-    """Setup and hold slack (ns) and antenna violations from one corner's OpenSTA log."""
+    """Setup and hold slack (ns), antenna violations and RC rules from one corner's OpenSTA log."""
     corner = one_match(r"^corner (\w+)$", text, "corner name")
+
+    # the rules named in the log must be the ones OpenRCX read, and the corner's own
+    rules = one_match(r"^rules (\S+)$", text, f"{corner} RC rules")
+    read = one_match(r"^\[INFO RCX-0435\] Reading extraction model file (\S+) \.\.\.$", text, f"{corner} extraction")
+    if read != rules:
+        raise MeasurementError(f"{corner}: OpenRCX read {read}, the log names {rules}")
+    if corner not in RC_RULES:
+        raise MeasurementError(f"{corner}: no RC rules are known for this corner")
+    if Path(rules).name != RC_RULES[corner]:
+        raise MeasurementError(f"{corner}: extracted with {Path(rules).name}, not {RC_RULES[corner]}")
+    for kind in ("unannotated", "partially unannotated"):
+        drivers = int(one_match(rf"^Found (\d+) {kind} drivers\.$", text, f"{corner} {kind} drivers"))
+        if drivers:
+            raise MeasurementError(f"{corner}: {drivers} {kind} drivers after the extraction")
 
     # anything check_setup prints is an unconstrained or looped path
     section = re.search(r"^check_setup begin\n(.*?)^check_setup end$", text, re.DOTALL | re.MULTILINE)
@@ -36,7 +54,7 @@ def timing(text):
     setup = float(one_match(rf"^worst slack max ({NUMBER})$", text, f"{corner} setup slack"))
     hold = float(one_match(rf"^worst slack min ({NUMBER})$", text, f"{corner} hold slack"))
     nets = int(one_match(r"^\[INFO ANT-0002\] Found (\d+) net violations\.$", text, f"{corner} antenna nets"))
-    return {"corner": corner, "setup_ns": setup, "hold_ns": hold, "antenna_nets": nets}
+    return {"corner": corner, "rules": rules, "setup_ns": setup, "hold_ns": hold, "antenna_nets": nets}
 
 
 def worst_slack(corners):
