@@ -7,7 +7,7 @@ unit array group weights at full scale, one operating point
 vavdd AVDD 0 {vdd}
 iref IREF 0 31.37u
 
-xbias IREF VBP VBC AVDD 0 bias_mirror
+xbias IREF VBP VBC 0 AVDD AVDD 0 bias_mirror
 xdut S0 S1 S2 S3 S4 S5 S6 S7 S8 S9 S10 S11 VBP AVDD unit_array
 
 * one ammeter a group drain

@@ -3,7 +3,7 @@ hbm discharge from pad to avss, unpowered
 .include cells/jundac.spice
 
 * device under test, unpowered
-xdut avdd 0 dvdd 0 iref pad sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 jundac
+xdut avdd 0 dvdd 0 iref pad sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 en jundac
 rdvdd dvdd 0 100meg
 riref iref 0 100meg
 rsel0 sel0 0 100meg
@@ -18,6 +18,7 @@ rsel8 sel8 0 100meg
 rsel9 sel9 0 100meg
 rsel10 sel10 0 100meg
 rsel11 sel11 0 100meg
+ren en 0 100meg
 
 .param hbm_volts={hbm_kv*1000}
 .include benches/hbm_tester.spice

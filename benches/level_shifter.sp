@@ -11,7 +11,7 @@ rin INS INB 200
 cin INB 0 20f
 xbuffer IN INB DVDD 0 sg13g2_buf_2
 
-xdut IN SW SWB DVDD 0 AVDD 0 level_shifter
+xdut IN SW SWB 0 DVDD 0 AVDD 0 level_shifter
 
 * the switch pair of a 32-unit group, source held where the cascode drain sits
 vcas CAS 0 1.4
@@ -23,7 +23,7 @@ xwswb SWB 0 cparasitic c=30f
 
 * A second shifter is held at the start of a flip: IN high, B still low and A
 * at AVDD/2. Its pull-down must then sink more than its pull-up sources.
-xheld DVDD SWH SWBH DVDD 0 AVDD 0 level_shifter
+xheld DVDD SWH SWBH 0 DVDD 0 AVDD 0 level_shifter
 vhelda xheld.a 0 {vdd/2}
 vheldb xheld.b 0 0
 

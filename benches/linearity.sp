@@ -6,8 +6,9 @@ jundac static linearity, one settled operating point a code
 vavdd AVDD 0 {vdd}
 vdvdd DVDD 0 {dvdd}
 iref IREF 0 31.37u
+ven EN 0 {dvdd}
 
-xdut AVDD 0 DVDD 0 IREF PAD SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 jundac
+xdut AVDD 0 DVDD 0 IREF PAD SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 EN jundac
 
 * load, 1 kohm in parallel with 10 pF
 vload PAD LOAD 0

@@ -14,7 +14,7 @@ jundac pin matrix, one JEDEC JS-001 stress a run, unpowered
 .param open=100meg short=1m
 
 * device under test, unpowered, DVSS joined to AVSS outside the macro
-xdut avdd avss dvdd avss iref pad sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 jundac
+xdut avdd avss dvdd avss iref pad sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 en jundac
 rdvdd dvdd avss {open}
 riref iref avss {open}
 rsel0 sel0 avss {open}
@@ -29,6 +29,7 @@ rsel8 sel8 avss {open}
 rsel9 sel9 avss {open}
 rsel10 sel10 avss {open}
 rsel11 sel11 avss {open}
+ren en avss {open}
 rpad pad 0 {open}
 
 * return pin to ground, the other floating

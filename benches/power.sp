@@ -44,8 +44,16 @@ vrst RSTS 0 pwl(0 0 {rstrelease} 0 {rstrelease+0.2n} {dvdd})
 rrst RSTS RST_N 200
 crst RST_N 0 500f
 
-xlogic D0 D1 D2 D3 D4 D5 D6 D7 CLK RST_N SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 DVDD 0 frontend
-xdut AVDD 0 DVDD 0 IREF PAD SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 jundac
+* enabled throughout
+* The macro's EN line is tied to DVDD here, because d_cosim holds its outputs
+* at 0 through the operating point and the run would start in power-down.
+vens ENS 0 {dvdd}
+ren ENS EN 200
+cen EN 0 500f
+
+xlogic D0 D1 D2 D3 D4 D5 D6 D7 CLK RST_N EN SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 ENLINE DVDD 0
++ frontend
+xdut AVDD 0 DVDD 0 IREF PAD SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 DVDD jundac
 
 * load, 1 kohm in parallel with 10 pF
 vload PAD LOAD 0

@@ -1,4 +1,4 @@
-jundac power-up sequencing, AVDD before DVDD
+jundac power-up sequencing, AVDD before DVDD, enabled or powered down
 .include cells/jundac.spice
 .include benches/frontend.spice
 
@@ -48,8 +48,14 @@ vrst RSTS 0 pwl(0 0 {rstrelease} 0 {rstrelease+0.2n} {dvdd})
 rrst RSTS RST_N 200
 crst RST_N 0 500f
 
-xlogic D0 D1 D2 D3 D4 D5 D6 D7 CLK RST_N SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 DVDD 0 frontend
-xdut AVDD 0 DVDD 0 IREF PAD SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 jundac
+* EN follows DVDD, or stays low throughout for the power-down run
+vens ENS 0 pwl(0 0 120u 0 130u {enable*dvdd})
+ren ENS EN 200
+cen EN 0 500f
+
+xlogic D0 D1 D2 D3 D4 D5 D6 D7 CLK RST_N EN SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 ENLINE DVDD 0
++ frontend
+xdut AVDD 0 DVDD 0 IREF PAD SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 ENLINE jundac
 
 * load, 1 kohm in parallel with 10 pF
 vload PAD LOAD 0

@@ -1,8 +1,9 @@
-.subckt level_shifter IN SW SWB DVDD DVSS AVDD AVSS
+.subckt level_shifter IN SW SWB NOFF DVDD DVSS AVDD AVSS
 
 * input inverter, core devices on DVDD
+* The NMOS body is the p-substrate, which AVSS taps, so DVSS reaches only its source.
 xpi INB IN DVDD DVDD sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xni INB IN DVSS DVSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xni INB IN DVSS AVSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * cross-coupled stage, IN high pulls A low
 * pull-downs see only DVDD on the gate: 4x the pull-up at ss, -40 C, AVDD 3.6 V, DVDD 1.08 V
@@ -13,12 +14,9 @@ xp1 A B AVDD AVDD sg13_hv_pmos w=0.5u l=1u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xp2 B A AVDD AVDD sg13_hv_pmos w=0.5u l=1u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * DVDD-absent hold
-* With DVDD at 0 both pull-downs are off and the latch would keep whatever
-* state it came up in. NOFF rises to AVDD when DVDD is missing and pulls B low,
-* which steers the group to AVSS. With DVDD up, the 40 um pull-up costs about
-* 1 uA and NOFF sits near AVSS.
-xpoff NOFF AVSS AVDD AVDD sg13_hv_pmos w=0.3u l=40u ad=0.1p as=0.1p pd=1.28u ps=1.28u
-xnoff NOFF DVDD AVSS AVSS sg13_hv_nmos w=2u l=0.45u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* The shared detector raises NOFF while DVDD is missing. Both pull-downs are
+* then off, and the hold sets the latch to steer-to-AVSS whatever state it came
+* up in.
 xhold B NOFF AVSS AVSS sg13_hv_nmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * switch drivers, strong pull-down and weak pull-up, so both switch gates
