@@ -23,14 +23,30 @@ let count = length(amplitudes)
 let point = 0
 while point < count
   let next = amplitudes[point]
+
+  * ngspice goes on after a measure fails, so each name first resolves to a
+  * placeholder in the const plot that the check below refuses
+  let finish = 0
+  let pad_mean = 1e9
+  let avdd_mean = 1e9
+  let current_mean = 0
+
   alterparam amplitude=$&next
   reset
   tran 0.1n 110n
+  let finish = vecmax(time)
   meas tran pad_mean avg v(pad) from=75n to=95n
   meas tran avdd_mean avg v(avdd) from=75n to=95n
   meas tran current_mean avg i(vsense) from=75n to=95n
   let volts = pad_mean - avdd_mean
   let amps = current_mean
+
+  * every point from its own transient, or the run stops with an error
+  let fresh = finish gt 109n and abs(current_mean / next - 1) lt 0.02 and pad_mean lt 1e9 and avdd_mean lt 1e9
+  if not fresh
+    echo "point $&point at $&next A has no measure of its own"
+    quit 1
+  end
   echo "iv_i_$&point = $&amps"
   echo "iv_v_$&point = $&volts"
   if abs(next - 1.33) lt 1e-6
