@@ -55,9 +55,22 @@ cload PAD 0 10p
 .control
 set num_threads=1
 save i(vload)
+save @r.xdut.xbusvpd.r1[i] @r.xdut.xbusspd.r1[i]
 tran 1n 500n
 meas tran ileak avg i(vload) from=400n to=500n
 let zero = abs(ileak)*1e6
 echo "zero_code_ua = $&zero"
+
+* pad network terms, from the buses that only the pad network hangs on
+* The source term flows from AVDD_CL into AVDD_PD, and the PMOS diodes pass it
+* into PAD and CORE. The sink term flows from AVSS_PD into AVSS, and the NMOS
+* diodes draw it from PAD and CORE. Rparasitic is a subcircuit, so the current
+* is that of its inner R1, positive from its first node to its second.
+meas tran isource avg @r.xdut.xbusvpd.r1[i] from=400n to=500n
+meas tran isink avg @r.xdut.xbusspd.r1[i] from=400n to=500n
+let source = isource*1e6
+let sink = isink*1e6
+echo "pad_source_ua = $&source"
+echo "pad_sink_ua = $&sink"
 .endc
 .end

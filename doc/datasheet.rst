@@ -137,6 +137,25 @@ period after each code change. The same codes taken as ideal levels read
 figure and spur of the model at every corner, so the sfdr row is set by
 quantisation.
 
+Zero-code current
+-----------------
+
+The zero_code row holds the current into the load at code 0 after reset, at
+3.6 V and 85 C. The zero-code table gives it beside the pad network's own two
+terms from the same leakage runs, read in the bus segments that feed only the
+pad network. The source term flows from AVDD_CL into AVDD_PD, and the pad
+network's PMOS diodes pass it into PAD and CORE. The sink term flows from
+AVSS_PD into AVSS, and its NMOS diodes draw it from PAD and CORE. Each is
+positive in the direction named. The current into the load is the source
+term less the sink term, plus the off current of the cascode switches on
+CORE.
+
+At code 0 PAD sits less than 31 uV above AVSS (the load current through
+1 kohm), so the NMOS diodes see almost no voltage while the PMOS diodes hold
+off the whole of AVDD. In ``signoff sim signoff/jundac.toml leakage`` at tt,
+ss and ff (extracted blocks) the sink term was at most 0.012 % of the source
+term, and the source term was 82 to 94 % of the current into the load.
+
 Pad protection
 --------------
 

@@ -3,7 +3,7 @@ import shutil
 import pytest
 
 from measure.datasheet import (discharge_table, main, matrix_table, read_values, render, render_worst_split, row_line,
-                               tlp_points, tlp_table, worst)
+                               tlp_points, tlp_table, worst, zero_code_table)
 from measure.errors import MeasurementError
 
 CASES = "tests/cases/datasheet"
@@ -172,3 +172,51 @@ def test_tlp_points_refuse_garbled_runs(tmp_path):
     shutil.rmtree(tmp_path / "tlp/ff")
     with pytest.raises(MeasurementError, match="cannot read"):
         tlp_points(tmp_path / "tlp")
+
+
+def table_rows(lines):
+    # columns of a simple table start where the rule's runs of = start
+    starts = [index for index, char in enumerate(lines[0]) if char == "=" and (index == 0 or lines[0][index - 1] == " ")]
+
+    def cells(line):
+        return [line[start:end].strip() for start, end in zip(starts, starts[1:] + [None])]
+
+    header = cells(lines[1])
+    return [dict(zip(header, cells(line))) for line in lines[3:-1]]
+
+
+def test_zero_code_table_known_answer():
+    rows = table_rows(zero_code_table(f"{CASES}/run/spec/leakage"))
+    assert [row["Corner"] for row in rows] == ["tt", "ss", "ff"]
+    ff = rows[2]
+    assert (ff["Temperature (C)"], ff["AVDD (V)"]) == ("85", "3.6")
+    assert ff["Into the load (uA)"] == "0.030129"
+    assert ff["Source, AVDD_PD into the pad network (uA)"] == "0.024571"
+    assert ff["Sink, pad network into AVSS_PD (uA)"] == "2.8268e-06"
+    assert rows[0]["Sink, pad network into AVSS_PD (uA)"] == "2.5e-07"
+
+
+def test_render_has_the_zero_code_split():
+    text = render(f"{CASES}/run", f"{CASES}/config.toml", f"{CASES}/limits.toml", ".", *TLP_RUNS)
+    split = text.split("Zero-code current")[1].split("Discharge peaks")[0]
+    assert "0.0061" in split and "1.25e-07" in split
+
+
+def test_zero_code_table_refuses_missing_or_garbled_runs(tmp_path):
+    shutil.copytree(f"{CASES}/run/spec/leakage", tmp_path / "leakage")
+    log = tmp_path / "leakage/ss_temp_85_vdd_3.6/run.log"
+    log.write_text(log.read_text().replace("pad_sink_ua", "pad_sunk_ua"))
+    with pytest.raises(MeasurementError, match="prints no pad_sink_ua"):
+        zero_code_table(tmp_path / "leakage")
+    log.write_text(log.read_text().replace("pad_sunk_ua = 1.25E-07", "pad_sink_ua = 1.25E-0x"))
+    with pytest.raises(MeasurementError, match="not a number"):
+        zero_code_table(tmp_path / "leakage")
+    log.unlink()
+    with pytest.raises(MeasurementError, match="cannot read"):
+        zero_code_table(tmp_path / "leakage")
+
+    (tmp_path / "stray/ff_temp_hot").mkdir(parents=True)
+    with pytest.raises(MeasurementError, match="not a leakage run"):
+        zero_code_table(tmp_path / "stray")
+    with pytest.raises(MeasurementError, match="no leakage runs"):
+        zero_code_table(tmp_path / "empty")
