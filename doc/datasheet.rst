@@ -180,7 +180,9 @@ negative to AVSS and to AVDD, and AVDD positive and negative to AVSS, each
 with the fast-edge tester at 2 kV, -40 C and 85 C of every corner. The pin
 matrix table gives, for each stress, the largest magnitude over every corner
 and temperature of AVDD - AVSS at the core, of CORE against AVSS, AVDD and
-the switch gates, and PAD against both pins with its sign. Project rows hold
+the switch gates, and PAD against both pins with its sign. Each PAD column
+names the gate oxide that it stands across, from drain to gate of the
+primary diode whose gate sits on that pin (doc/esd.rst). Project rows hold
 the four core figures under 5.0 V. The same stresses at 4 kV are run outside
 CI by ``make crossings`` (doc/crossings.rst), where every core figure stays
 under 5.0 V too: at worst CORE - AVDD 4.60 V under PAD negative to AVDD,

@@ -330,6 +330,56 @@ at 4 kV, ss, 85 C they are equal (4.39 V). The switch gates sit near AVDD
 in the unpowered macro; why they stay further under it at the lower peak
 was not examined in the waveforms.
 
+Oxide of the primary diodes
+---------------------------
+
+The primary diodes are MOS devices held off by their gates. The primary PMOS
+has its gate, source and well at AVDD and its drain at PAD, and the primary
+NMOS has its gate, source and body at AVSS (cells/pad_network.spice, and the
+same nets in the extracted netlist). PAD - AVDD therefore stands from
+drain to gate across the gate oxide of the primary PMOS, and PAD - AVSS
+across that of the primary NMOS. These are the protection devices at the
+pin, so their oxides see the whole PAD excursion, while CORE and the switch
+gates see only what R_s and the secondaries leave.
+
+The matrix bench prints, for each stress, the peak of PAD - AVDD and of
+PAD - AVSS over the 3.2 us record with its sign, and the datasheet's pin
+matrix table names the oxide beside each column. At 2 kV that table holds the
+whole sign-off run. At 4 kV both figures reach furthest with ss transistors
+at 85 C in ``make crossings`` on commit 0ca1d46 (post logs under
+build/crossings, extracted blocks):
+
+.. list-table:: PAD peaks at 4 kV, ss, 85 C
+   :header-rows: 1
+
+   * - Stress
+     - PAD - AVDD, primary PMOS (V)
+     - PAD - AVSS, primary NMOS (V)
+   * - PAD positive to AVSS
+     - 4.23
+     - 7.16
+   * - PAD negative to AVSS
+     - -7.50
+     - -8.04
+   * - PAD positive to AVDD
+     - 4.35
+     - 3.78
+   * - PAD negative to AVDD
+     - -11.09
+     - -8.03
+
+Under PAD negative to AVDD the current runs through the clamp and then the
+primary NMOS in forward bias, so PAD sits more than a diode drop under AVSS
+and the clamp's voltage further under AVDD. The primary PMOS's oxide then
+sees the largest figure of the matrix. With ss transistors against bcs
+passives at 85 C the same stress gives -11.07 V and -8.01 V.
+
+The kit's PSP models of the sg13_hv devices have no snapback, no
+self-heating and no oxide breakdown. The runs give the voltage that each
+oxide sees in these models. They cannot show whether a parasitic bipolar of the
+primary diodes would snap back and cut the peak, how far the drains heat in
+the pulse, or whether an oxide survives its peak.
+
 Release of the clamp
 --------------------
 
@@ -669,7 +719,5 @@ Open points
 
 Oxide stress is not modelled. In the hbm bench at 4 kV with ss
 transistors at 85 C, PAD reaches 7.4 V, which the primary NMOS diode sees
-from drain to gate, and CORE 3.9 V. In the pin matrix at 4 kV, PAD - AVDD
-reaches -11.1 V under PAD negative to AVDD (ss, 85 C), across the primary
-PMOS diode's gate oxide, and PAD - AVSS 7.2 V under PAD positive to AVSS
-(doc/crossings.rst runs).
+from drain to gate, and CORE 3.9 V. The pin matrix puts up to 11.1 V across
+the primary PMOS's oxide (see Oxide of the primary diodes).

@@ -15,10 +15,12 @@ HBM_FOLDER = re.compile(r"^(?P<corner>[a-z]+)_hbm_kv_(?P<kv>\d+)_temp_(?P<temp>-
 MATRIX_FOLDER = re.compile(r"^(?P<corner>[a-z]+)_hbm_kv_(?P<kv>\d+)(\.0)?_stress_(?P<stress>\d+)(\.0)?_temp_(?P<temp>-?\d+)(\.0)?$")
 LEAKAGE_FOLDER = re.compile(r"^(?P<corner>[a-z]+)_temp_(?P<temp>-?\d+(\.\d+)?)_vdd_(?P<vdd>\d+(\.\d+)?)$")
 
-# pin-matrix figures in magnitude, then PAD with its sign
+# pin-matrix figures in magnitude, then PAD with its sign and the gate oxide it
+# stands across, drain to gate of a primary diode whose gate sits on that pin
 MATRIX_MAGNITUDES = [("rail_peak_v", "AVDD - AVSS"), ("core_avss_peak_v", "CORE - AVSS"),
                      ("core_avdd_peak_v", "CORE - AVDD"), ("core_gate_peak_v", "CORE - SW")]
-MATRIX_SIGNED = [("pad_avss_peak_v", "PAD - AVSS"), ("pad_avdd_peak_v", "PAD - AVDD")]
+MATRIX_SIGNED = [("pad_avss_peak_v", "PAD - AVSS, primary NMOS gate oxide"),
+                 ("pad_avdd_peak_v", "PAD - AVDD, primary PMOS gate oxide")]
 
 # zero-code current at the load, then the pad network's terms from its own supply buses
 ZERO_CODE_FIGURES = [("zero_code_ua", "Into the load (uA)"),

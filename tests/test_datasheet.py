@@ -141,6 +141,13 @@ def test_matrix_table_takes_the_worst_of_each_stress():
     ]
 
 
+def test_matrix_table_names_the_oxide_of_each_pad_column():
+    rows = {row["Stress"]: row for row in table_rows(matrix_table(f"{CASES}/run/spec/matrix"))}
+    assert rows["PAD- to AVDD"]["PAD - AVDD, primary PMOS gate oxide (V)"] == "-7"
+    assert rows["PAD- to AVDD"]["PAD - AVSS, primary NMOS gate oxide (V)"] == "-4.5"
+    assert rows["PAD+ to AVSS"]["PAD - AVSS, primary NMOS gate oxide (V)"] == "5.5"
+
+
 def test_matrix_table_fails_without_a_figure_or_a_run(tmp_path):
     shutil.copytree(f"{CASES}/run/spec/matrix", tmp_path / "matrix")
     log = tmp_path / "matrix/tt_hbm_kv_2_stress_4_temp_85/post.log"
