@@ -63,7 +63,7 @@ cload PAD 0 10p
 .control
 set num_threads=1
 save i(vload) i(vavdd) i(vdvdd) v(iref) v(en) v(dvdd)
-save @r.xdut.xbusvpd.r1[i] @n.xdut.xdetect.xpu3.nsg13_hv_pmos[ids]
+save @r.xdut.xbusvpd.r1[i] @n.xdut.xdetect.xpu.nsg13_hv_pmos[ids]
 save @n.xdut.xclamp.xsg13_hv_nmos_gate_avdd_avss.nsg13_hv_nmos[ids]
 foreach k 0 1 2 3 4 5 6 7 8 9 10 11 en
   foreach device xp1 xp2 xpsw xpswb
@@ -85,7 +85,7 @@ meas tran idvdd avg i(vdvdd) from=18u to=22u
 meas tran ipad avg i(vload) from=18u to=22u
 meas tran viref avg v(iref) from=18u to=22u
 meas tran ipadnet avg @r.xdut.xbusvpd.r1[i] from=18u to=22u
-meas tran idetector avg @n.xdut.xdetect.xpu3.nsg13_hv_pmos[ids] from=18u to=22u
+meas tran idetector avg @n.xdut.xdetect.xpu.nsg13_hv_pmos[ids] from=18u to=22u
 meas tran iclamp avg @n.xdut.xclamp.xsg13_hv_nmos_gate_avdd_avss.nsg13_hv_nmos[ids] from=18u to=22u
 let shifters = 0
 foreach k 0 1 2 3 4 5 6 7 8 9 10 11 en

@@ -4,11 +4,10 @@
 * steer-to-AVSS and powers the bias down. With DVDD up the pull-down wins and
 * the pull-up's current is the detector's whole standby share.
 
-* four in series, 160 um in all, for 0.2 uA at ff, 3.6 V, 85 C
-xpu0 NOFF AVSS P1 AVDD sg13_hv_pmos w=0.3u l=40u ad=0.1p as=0.1p pd=1.28u ps=1.28u
-xpu1 P1 AVSS P2 AVDD sg13_hv_pmos w=0.3u l=40u ad=0.1p as=0.1p pd=1.28u ps=1.28u
-xpu2 P2 AVSS P3 AVDD sg13_hv_pmos w=0.3u l=40u ad=0.1p as=0.1p pd=1.28u ps=1.28u
-xpu3 P3 AVSS AVDD AVDD sg13_hv_pmos w=0.3u l=40u ad=0.1p as=0.1p pd=1.28u ps=1.28u
+* one long device for 0.2 uA at ff, 3.6 V, 85 C
+* The same length as four devices in series left three internal nodes that
+* stopped the discharge benches' first nanosecond (timestep too small).
+xpu NOFF AVSS AVDD AVDD sg13_hv_pmos w=0.3u l=160u ad=0.1p as=0.1p pd=1.28u ps=1.28u
 
 * NOFF within 1 mV of AVSS at ss, -40 C, DVDD 1.08 V
 xpd NOFF DVDD AVSS AVSS sg13_hv_nmos w=2u l=0.45u ad=0.68p as=0.68p pd=4.68u ps=4.68u

@@ -78,8 +78,13 @@ def route_drc(metrics_text, report_text):
     return count
 
 
-def power(text):
-    """Total power (W) at each corner from the flow's final report_power section."""
+POWER_COLUMNS = {"internal": 1, "switching": 2, "leakage": 3, "total": 4}
+
+
+def power(text, column="total"):
+    """One column of power (W) at each corner from the flow's final report_power section."""
+    if column not in POWER_COLUMNS:
+        raise MeasurementError(f"report_power has no column '{column}'")
     start = text.find("report_power")
     if start < 0:
         raise MeasurementError("no report_power section")
@@ -97,9 +102,9 @@ def power(text):
             if corner is None or corner in totals or len(fields) < 5:
                 raise MeasurementError(f"unexpected line in report_power: '{line}'")
             try:
-                totals[corner] = float(fields[4])
+                totals[corner] = float(fields[POWER_COLUMNS[column]])
             except ValueError:
-                raise MeasurementError(f"unparsed total power: '{line}'") from None
+                raise MeasurementError(f"unparsed {column} power: '{line}'") from None
     if not totals:
         raise MeasurementError("report_power has no total")
     return totals

@@ -105,6 +105,16 @@ def test_power_at_each_corner():
     assert totals == {"slow": pytest.approx(5.08e-5), "fast": pytest.approx(7.73e-5)}
 
 
+def test_leakage_at_each_corner():
+    leakage = flow.power(case("finish.rpt"), "leakage")
+    assert leakage == {"slow": pytest.approx(4.79e-8), "fast": pytest.approx(2.46e-8)}
+
+
+def test_unknown_power_column_fails():
+    with pytest.raises(MeasurementError):
+        flow.power(case("finish.rpt"), "dynamic")
+
+
 @pytest.mark.parametrize("text", [
     "finish report_power\nCorner: slow\nTotal  4.20e-05  8.81e-06  4.79e-08  nan-ish 100.0%\n",
     "finish report_power\nCorner: slow\nTotal  4.20e-05\n",
@@ -157,6 +167,7 @@ def test_post_prints_every_figure(tmp_path, capsys):
     assert int(printed["antenna_violations"]) == 2
     assert int(printed["gate_failures"]) == 0
     assert float(printed["logic_power_uw"]) == pytest.approx(77.3)
+    assert float(printed["logic_leakage_uw"]) == pytest.approx(0.0479)
     assert int(printed["cell_count"]) == 44
 
 
@@ -173,6 +184,7 @@ def test_post_takes_the_worse_corner_either_way(tmp_path, capsys):
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert int(printed["antenna_violations"]) == 2
     assert float(printed["logic_power_uw"]) == pytest.approx(77.3)
+    assert float(printed["logic_leakage_uw"]) == pytest.approx(0.0479)
 
 
 def test_post_fails_on_a_missing_corner(tmp_path, capsys):

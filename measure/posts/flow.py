@@ -24,8 +24,10 @@ def measure(arguments):
     drc = flow.route_drc(flow.read_text(logs / "5_2_route.json"), flow.read_text(reports / "5_route_drc.rpt"))
     antenna = max(corner["antenna_nets"] for corner in corners)
 
-    totals = flow.power(flow.read_text(reports / "6_finish.rpt"))
-    missing = [name for name in CORNERS if name not in totals]
+    power_report = flow.read_text(reports / "6_finish.rpt")
+    totals = flow.power(power_report)
+    leakage = flow.power(power_report, "leakage")
+    missing = [name for name in CORNERS if name not in totals or name not in leakage]
     if missing:
         raise flow.MeasurementError(f"report_power has no corner {', '.join(missing)}")
 
@@ -44,6 +46,7 @@ def measure(arguments):
         "antenna_violations": antenna,
         "gate_failures": failures,
         "logic_power_uw": max(totals[name] for name in CORNERS) * 1e6,
+        "logic_leakage_uw": max(leakage[name] for name in CORNERS) * 1e6,
         "cell_count": count,
         "cell_area_um2": area,
     })
