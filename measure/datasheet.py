@@ -27,6 +27,15 @@ ZERO_CODE_FIGURES = [("zero_code_ua", "Into the load (uA)"),
                      ("pad_source_ua", "Source, AVDD_PD into the pad network (uA)"),
                      ("pad_sink_ua", "Sink, pad network into AVSS_PD (uA)")]
 
+# standby at 3.6 V, 85 C: both supplies, the terms the bench tells apart, PAD and the IREF pin
+POWERDOWN_FOLDER = re.compile(r"^(?P<corner>[a-z]+)_dvdd_off_(?P<off>[01])(\.0)?_temp_85(\.0)?_vdd_3\.6$")
+STANDBY_FIGURES = [("standby_ua", "AVDD + DVDD (uA)"), ("dvdd_ua", "DVDD (uA)"),
+                   ("term_detector_ua", "Detector (uA)"), ("term_clamp_channel_ua", "Clamp channel (uA)"),
+                   ("term_pad_network_ua", "Pad network (uA)"), ("term_shifters_ua", "Shifters (uA)"),
+                   ("term_bias_ua", "Bias (uA)"), ("term_rest_ua", "Rest (uA)"), ("pad_ua", "PAD (uA)"),
+                   ("iref_v", "IREF pin (V)")]
+STANDBY_CASES = {"0": "EN low", "1": "DVDD at 0"}
+
 # what each bench simulates, for the table's last column
 SOURCES = {
     "linearity": "extracted blocks",
@@ -38,6 +47,7 @@ SOURCES = {
     "matrix": "extracted blocks",
     "bias_filter": "extracted array",
     "sequencing": "extracted blocks",
+    "powerdown": "extracted blocks",
     "model": "model and extracted blocks",
     "spectrum": "model",
     "clamp_idle": "extracted clamp",
@@ -214,6 +224,25 @@ def zero_code_table(folder):
     return table(header, lines)
 
 
+def standby_table(folder):
+    """Standby current and its terms at 3.6 V, 85 C, one line a corner and case."""
+    runs = []
+    for run in sorted(path for path in Path(folder).glob("*") if path.is_dir()):
+        match = POWERDOWN_FOLDER.match(run.name)
+        if not match:
+            continue
+        path = run / "run.log"
+        figures = read_figures(path)
+        runs.append(((match["corner"], match["off"]), [figure(figures, name, path) for name, _ in STANDBY_FIGURES]))
+    if not runs:
+        raise MeasurementError(f"{folder} holds no power-down runs at 3.6 V and 85 C")
+    order = {"tt": 0, "ss": 1, "ff": 2}
+    runs.sort(key=lambda run: (run[0][1], order.get(run[0][0], 3)))
+    header = ["Case", "Corner", *(title for _, title in STANDBY_FIGURES)]
+    lines = [[STANDBY_CASES[off], corner, *(value_text(value) for value in values)] for (corner, off), values in runs]
+    return table(header, lines)
+
+
 TLP_CORNERS = ("tt", "ss", "ff")
 
 
@@ -325,6 +354,7 @@ def render(run, configuration, limits, root, pad_run, clamp_run):
     lines += ["Specification rows", "^^^^^^^^^^^^^^^^^^", ""] + rows_table(locked, values) + [""]
     lines += ["Project rows", "^^^^^^^^^^^^", ""] + rows_table(own, values) + [""]
     lines += ["Zero-code current", "^^^^^^^^^^^^^^^^^", ""] + zero_code_table(Path(run) / "spec" / "leakage") + [""]
+    lines += ["Standby at 3.6 V and 85 C", "^^^^^^^^^^^^^^^^^^^^^^^^^", ""] + standby_table(Path(run) / "spec" / "powerdown") + [""]
     lines += ["Discharge peaks", "^^^^^^^^^^^^^^^", ""] + discharge_table(Path(run) / "spec" / "hbm") + [""]
     lines += ["Pin matrix", "^^^^^^^^^^", ""] + matrix_table(Path(run) / "spec" / "matrix") + [""]
     lines += ["Transmission line pulses", "^^^^^^^^^^^^^^^^^^^^^^^^", ""]
@@ -347,6 +377,8 @@ def render(run, configuration, limits, root, pad_run, clamp_run):
         ["AVDD power, full scale, tt", value_text(figure(power, "avdd_mw", power_path)), "mW", "power"],
         ["DVDD power of the level shifters, full scale, tt", value_text(figure(power, "dvdd_mw", power_path)), "mW", "power"],
         ["logic power, 50 MHz", value_text(logic_mw), "mW", "flow"],
+        ["logic leakage, larger of the slow and fast corners", value_text(figure(logic, "logic_leakage_uw", logic_path)),
+         "uW", "flow"],
         ["total with the logic", value_text(figure(power, "total_mw", power_path) + logic_mw), "mW", "power and flow"],
     ]
     for name, text in (("setup_slack_slow_ns", "setup slack, slow corner"), ("hold_slack_slow_ns", "hold slack, slow corner"),

@@ -3,7 +3,7 @@ import shutil
 import pytest
 
 from measure.datasheet import (discharge_table, main, matrix_table, read_values, render, render_worst_split, row_line,
-                               tlp_points, tlp_table, worst, zero_code_table)
+                               standby_table, tlp_points, tlp_table, worst, zero_code_table)
 from measure.errors import MeasurementError
 
 CASES = "tests/cases/datasheet"
@@ -227,3 +227,35 @@ def test_zero_code_table_refuses_missing_or_garbled_runs(tmp_path):
         zero_code_table(tmp_path / "stray")
     with pytest.raises(MeasurementError, match="no leakage runs"):
         zero_code_table(tmp_path / "empty")
+
+
+def test_standby_table_known_answer():
+    rows = table_rows(standby_table(f"{CASES}/run/spec/powerdown"))
+    # the run at the corner's own conditions (ss, dvdd_off 0) is not a standby run
+    assert [(row["Case"], row["Corner"]) for row in rows] == [("EN low", "tt"), ("EN low", "ss"), ("DVDD at 0", "ff")]
+    assert rows[1]["AVDD + DVDD (uA)"] == "0.1936"
+    assert rows[1]["Detector (uA)"] == "0.1787"
+    assert rows[2]["Detector (uA)"] == "5.8e-06"
+    assert rows[0]["IREF pin (V)"] == "-0.0279"
+
+
+def test_render_has_the_standby_terms_and_logic_leakage():
+    text = render(f"{CASES}/run", f"{CASES}/config.toml", f"{CASES}/limits.toml", ".", *TLP_RUNS)
+    assert "0.2052" in text.split("Standby at 3.6 V and 85 C")[1].split("Discharge peaks")[0]
+    assert other_figures(text)["logic leakage, larger of the slow and fast corners"] == "0.0479"
+
+
+def test_standby_table_refuses_missing_or_garbled_runs(tmp_path):
+    shutil.copytree(f"{CASES}/run/spec/powerdown", tmp_path / "powerdown")
+    log = tmp_path / "powerdown/tt_dvdd_off_0.0_temp_85_vdd_3.6/run.log"
+    log.write_text(log.read_text().replace("term_detector_ua", "term_detektor_ua"))
+    with pytest.raises(MeasurementError, match="prints no term_detector_ua"):
+        standby_table(tmp_path / "powerdown")
+    log.write_text(log.read_text().replace("term_detektor_ua = 0.1895", "term_detector_ua = 0.18x"))
+    with pytest.raises(MeasurementError, match="not a number"):
+        standby_table(tmp_path / "powerdown")
+    log.unlink()
+    with pytest.raises(MeasurementError, match="cannot read"):
+        standby_table(tmp_path / "powerdown")
+    with pytest.raises(MeasurementError, match="no power-down runs"):
+        standby_table(tmp_path / "empty")
