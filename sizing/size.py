@@ -21,6 +21,10 @@ SHIFTER_PULL_DOWN = (8.0, 0.45)
 SHIFTER_PULL_UP = (0.5, 1.0)
 DVDD_MIN = 1.08
 AVDD_MAX = 3.6
+IREF = 8 * UNIT_CURRENT
+DETECTOR_PULL_UP = (0.3, 160.0)
+GATE_NODE_SS = 1.79
+SWITCH_DROP = 0.3
 
 
 def load(folder, device, corner):
@@ -95,6 +99,19 @@ def size(folder):
     lines.append(("shifter pull-down", SHIFTER_PULL_DOWN[0], SHIFTER_PULL_DOWN[1],
                   f"{margin:.1f}x the {SHIFTER_PULL_UP[0]}/{SHIFTER_PULL_UP[1]} um pull-up at ss -40 C, "
                   f"VGS {DVDD_MIN} V against VSG {AVDD_MAX} V"))
+
+    # DVDD-absent detector: long-channel current scaled from the longest table
+    pmos_ff = load(folder, "pmos", "ff")
+    table_length, pull = at_vgs(pmos_ff, DETECTOR_PULL_UP[1], AVDD_MAX, vds=1.8)
+    current = pull["id_w"] * DETECTOR_PULL_UP[0] * table_length / DETECTOR_PULL_UP[1]
+    lines.append(("detector pull-up", DETECTOR_PULL_UP[0], DETECTOR_PULL_UP[1],
+                  f"{current * 1e6:.2f} uA at VSG {AVDD_MAX} V, ff 85 C, scaled from L = {table_length:g} um"))
+
+    # IREF switch, well on its source: the pin's current at a small drop
+    switch_length, switch = at_vgs(pmos_ss, 0.45, GATE_NODE_SS, vds=SWITCH_DROP)
+    lines.append(("IREF switch", IREF / switch["id_w"], switch_length,
+                  f"{IREF * 1e6:.2f} uA at VSD {SWITCH_DROP} V, VSG {GATE_NODE_SS} V (the gate node at ss -40 C, "
+                  f"3.0 V); drawn 4 um for a quarter of that drop"))
     return lines
 
 
