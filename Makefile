@@ -62,6 +62,9 @@ PLOT_PYTHON = PYTHONPATH=. $(PYTHON)
 LINEARITY_CORNER = ss
 LINEARITY_SAMPLE = 2
 
+# slowest wake-up of the wakeup_us row
+POWERDOWN_CORNER = ff
+
 # worst AVDD peak of the hbm rows
 HBM_CONDITIONS = --corner ss --at hbm_kv=4 --at temp=85
 
@@ -75,6 +78,9 @@ plots: layout
 		--sample $(LINEARITY_SAMPLE) --out doc/plots/linearity.png
 	$(PLOT_SIM) settling --out $(PLOTS)/settling -j 2
 	$(PLOT_PYTHON) doc/plots/settling.py --runs $(PLOTS)/settling --edges-ns 300,800 --out doc/plots/settling.png
+	$(PLOT_SIM) powerdown --corner $(POWERDOWN_CORNER) --at dvdd_off=0 --out $(PLOTS)/powerdown -j 2
+	$(PLOT_PYTHON) doc/plots/powerdown.py --run $(PLOTS)/powerdown/spec/powerdown/$(POWERDOWN_CORNER)_dvdd_off_0.0 \
+		--corner $(POWERDOWN_CORNER) --out doc/plots/powerdown.png
 	$(PLOT_SIM) hbm $(HBM_CONDITIONS) --out $(PLOTS)/hbm -j 2
 	$(PLOT_PYTHON) doc/plots/hbm.py --runs $(PLOTS)/hbm --out doc/plots/hbm.png
 	$(PLOT_SIM) spectrum --corner tt --out $(PLOTS)/spectrum -j 2

@@ -74,6 +74,9 @@ foreach device xr0 xr1 xr2 xr3 xr4 xr5 xr6 xr7 xb0 xb1 xd
   save @n.xdut.xbias.{$device}.nsg13_hv_pmos[ids]
 end
 tran 2n 26u 0 20n
+let ipad = i(vload)
+let ven = v(en)
+write powerdown.raw ipad ven
 
 * full scale before EN falls
 let lsb = 1e-3/255

@@ -44,6 +44,10 @@ Pins
      - input
      - DVDD
      - binary code
+   * - EN
+     - input
+     - DVDD
+     - high for operation, low powers the DAC down at once and keeps the code
    * - PAD
      - output
      - AVDD
@@ -68,8 +72,10 @@ Operating conditions
    * - Reference
      - 31.37 uA from the bench, so that full scale is 1 mA
 
-AVDD may come up before DVDD. Every switch pair then steers to AVSS, and the
-pad carries no cell current until RST_N and a clock load a code.
+AVDD may come up before DVDD. The DVDD-absent detector then holds every
+switch pair at steer-to-AVSS and the bias powered down, and the pad carries
+no cell current until DVDD is up, EN is high and RST_N and a clock load a
+code. The same holds when DVDD falls while AVDD stays.
 
 Electrical characteristics
 --------------------------
@@ -156,6 +162,27 @@ off the whole of AVDD. In ``signoff sim signoff/jundac.toml leakage`` at tt,
 ss and ff (extracted blocks) the sink term was at most 0.012 % of the source
 term, and the source term was 82 to 94 % of the current into the load.
 
+Power-down
+----------
+
+EN low forces every switch line low without a clock edge and turns the bias
+off: the IREF pin is cut from the mirror and shunted to AVSS, so a
+reference sink that stays connected draws from AVSS, and VBP is pulled to
+AVDD. With DVDD absent a shared detector does the same whatever EN is.
+doc/powerdown.rst describes the circuit and the wake-up arithmetic.
+
+The powerdown bench loads code 255 and lets EN fall at 5 us and rise at
+22 us, or lets DVDD fall to 0 at 5 us with EN high. The rows standby_ua and
+powerdown_pad_ua take the supplies and PAD from 13 to 17 us after the edge
+at 3.6 V and 85 C, and wakeup_us, wakeup_peak, powerdown_entry_us and
+powerdown_entry_peak come from the EN edges at each corner's own supply and
+temperature. The standby table gives each term that the bench can tell
+apart, with the IREF pin's voltage. The logic draws no current in d_cosim,
+so its leakage is the flow's figure in the other figures table (the larger
+of the slow corner at 125 C and the fast corner), to be added to the DVDD
+column. The sequencing_powerdown_pad row repeats the sequencing run with EN
+low throughout.
+
 Pad protection
 --------------
 
@@ -233,6 +260,11 @@ dnl row (linearity bench, extracted blocks).
 Full-scale step, rising and falling, at the corner with the slowest
 settling (settling bench, extracted blocks).
 
+.. image:: plots/powerdown.png
+
+PAD current as EN falls and rises with code 255 loaded, at ff, the corner
+with the slowest wake-up (powerdown bench, extracted blocks).
+
 .. image:: plots/hbm.png
 
 AVDD, PAD and CORE over the 4 kV discharge at ss, 85 C, with the tester that
@@ -266,4 +298,6 @@ Not covered
 CDM, the DVDD domain's own clamps and the network between AVSS and DVSS are
 outside this macro. The discharge figures come from compact models without
 snapback or self-heating. ngspice's devices make no noise in a transient, and
-no noise figure is given.
+no noise figure is given. The Verilog-A model follows EN and DVDD in its
+static output, but its wake-up is not fitted: it returns to full scale with
+its switch states, not with the bias's 2 us.

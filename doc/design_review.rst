@@ -249,9 +249,11 @@ model, the flow and the datasheet.
      - serious
      - One DVDD-absent detector shared by every shifter. Standby row at most
        1.5 uA, with its terms listed.
-     - Standby bench at 3.6 V, 85 C, every corner. Belongs to the power-down
-       mode, which is not built yet.
-     - no
+     - Row ``standby_ua`` of the ``powerdown`` bench at 3.6 V, 85 C, every
+       corner, with EN low and with DVDD at 0. The bench prints the
+       detector's, the clamp's, the pad network's, the shifters' and the
+       bias's terms, and the datasheet lists them (doc/powerdown.rst).
+     - yes
    * - 23
      - EN low while the bench still sinks 31.37 uA from IREF: AVDD feeds the
        sink through the pull-up that turns VBP off, or IREF is pulled below
@@ -259,18 +261,21 @@ model, the flow and the datasheet.
      - serious
      - EN low also shunts IREF to AVSS through an NMOS. The standby row counts
        AVDD and DVDD, and the bench prints the IREF pin voltage.
-     - Standby bench. Belongs to the power-down mode.
-     - no
+     - ``powerdown`` bench, which keeps the sink connected and prints the
+       IREF pin voltage (a few tens of mV below AVSS). The planted fault
+       iref_switch must fail ``standby_ua``.
+     - yes
    * - 24
      - Wake-up: only the 31.37 uA sink moves the charge on VBP (255 gates and
        the filter), then the line settles with its time constant, about
        1.7 us to 0.5 LSB. A 1 us row fails at every corner.
      - serious
      - Wake-up row at most 3 us, with this arithmetic in the design notes.
-     - Wake-up bench, EN rising at full scale, every corner. Belongs to the
-       power-down mode. The time constant itself, 0.28 us at tt, is the
-       recorded row ``bias_filter_tau``.
-     - partly
+     - Rows ``wakeup_us`` and ``wakeup_peak`` of the ``powerdown`` bench,
+       EN rising at full scale, every corner. The arithmetic is in
+       doc/powerdown.rst, and the time constant itself is the recorded row
+       ``bias_filter_tau``.
+     - yes
    * - 25
      - A transient staircase costs about 2 s a code on this circuit, and the
        pin matrix adds about 60 fast-tester transients to the run.
@@ -366,12 +371,76 @@ model, the flow and the datasheet.
        half scale where the transistors steer every group to AVSS.
      - minor
      - The model follows EN and DVDD.
-     - Model bench with DVDD at 0 and EN low. Belongs to the power-down mode.
-     - no
+     - ``model`` bench cases with EN low and with DVDD at 0, each against
+       the transistors' PAD current of the same instance.
+     - yes
    * - 36
      - The flow's slow and fast corners time one extraction, not the kit's
        high and low RC, and the fast-corner hold slack is 0.134 ns.
      - minor
-     - Taken up with the logic's EN register.
-     - Flow bench. Belongs to the power-down mode's logic change.
+     - The flow bench extracts the final database again for each corner,
+       with the kit's max RC rules at the slow corner and its min RC rules at
+       the fast one (doc/failures/flow_rc_corners.rst).
+     - Row ``flow_slack`` of the ``flow`` bench, whose parser fails a corner
+       timed without its own rules.
+     - yes
+
+Power-down mode and macro assembly plan
+---------------------------------------
+
+The power-down mode and the plan for drawing the whole macro were reviewed
+by reading and arithmetic after a clean-clone run of the drawn discharge
+path. Findings 38 to 40 concern the macro, which is drawn after the
+power-down mode.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 22 6
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Exists
+   * - 37
+     - EN low, 3.6 V, 85 C: the filter rppd joins the IREF node to VBP, so
+       VBP pulled to AVDD and IREF shunted to AVSS pass about 1.4 mA. A weak
+       pull-up instead leaves the bias branch on.
+     - serious
+     - A series switch between the IREF pin and the mirror's gate node opens
+       in power-down, with the shunt on the pin side and the gate node and
+       VBP pulled to AVDD. The switch carries only the pin's current, so it
+       is outside the filter's time constant.
+     - Rows ``standby_ua`` and ``wakeup_us`` of the ``powerdown`` bench, the
+       recorded row ``bias_filter_tau``, and the planted fault iref_switch
+       (the switch's gate tied to AVSS), which must fail ``standby_ua``.
+     - yes
+   * - 38
+     - cascode_switches drawn at unit widths is 765 devices, which would
+       more than double every DAC bench's device count.
+     - serious
+     - cascode_switches and level_shifter are signed off on merged
+       extractions like the ESD blocks. The unit array stays one device a
+       unit.
+     - README CPU table of the clean-clone run once those blocks are drawn.
+       Belongs to the macro work.
+     - no
+   * - 39
+     - The flow could place sel[6] on the analog top's SEL7 pin and sel[7]
+       on SEL6 with every row met, because the benches join the lines by
+       name.
+     - major
+     - The macro gets its own analog configuration with LVS of the analog
+       top plus the flow's netlist, and one row with the logic as extracted
+       transistors.
+     - ``signoff run`` of the macro configuration. Belongs to the macro
+       work.
+     - no
+   * - 40
+     - A cascode_switches row fed by 32 ideal current sources fixes the
+       group current by KCL and cannot fail.
+     - major
+     - The row feeds the group from 32 kit unit devices on a biased VBP.
+     - cascode_switches configuration. Belongs to the macro work.
      - no

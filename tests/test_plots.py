@@ -229,3 +229,30 @@ def test_spectrum_plot(tmp_path, capsys):
     assert plot.main(["--raw", str(raw), *common, "--length", "1000"]) == 1
     assert "not a power of two" in capsys.readouterr().err
     assert not out.exists()
+
+
+def powerdown_run(out, name, tau):
+    time = numpy.arange(0, 26e-6, 10e-9)
+    fall = numpy.clip(time - 5e-6, 0, None)
+    rise = numpy.clip(time - 22e-6, 0, None)
+    ipad = numpy.where(time < 5e-6, 1e-3, 1e-3 * numpy.exp(-fall / 10e-9))
+    ipad = numpy.where(time > 22e-6, 1e-3 * (1 - numpy.exp(-rise / tau)), ipad)
+    ven = numpy.where((time > 5e-6) & (time < 22e-6), 0.0, 1.2)
+    folder = run_folder(out, "powerdown", name)
+    write_raw(folder / "powerdown.raw", {"time": time, "ipad": ipad, "ven": ven})
+    return folder
+
+
+def test_powerdown_plot_is_written(tmp_path):
+    folder = powerdown_run(tmp_path, "tt_dvdd_off_0.0", 0.3e-6)
+    out = tmp_path / "powerdown.png"
+    assert script("powerdown").main(["--run", str(folder), "--corner", "tt", "--out", str(out)]) == 0
+    assert out.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+def test_powerdown_plot_refuses_a_record_without_its_vectors(tmp_path):
+    folder = run_folder(tmp_path, "powerdown", "tt_dvdd_off_0.0")
+    write_raw(folder / "powerdown.raw", {"time": numpy.arange(0, 26e-6, 1e-7), "ipad": numpy.zeros(260)})
+    assert script("powerdown").main(["--run", str(folder), "--corner", "tt", "--out", str(tmp_path / "p.png")]) == 1
+    (folder / "powerdown.raw").unlink()
+    assert script("powerdown").main(["--run", str(folder), "--corner", "tt", "--out", str(tmp_path / "p.png")]) == 1
