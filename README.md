@@ -10,8 +10,8 @@ through a discharge, holds AVDD below oxide damage, and stays off at power-up
 and in operation. No part of the DAC is trimmed.
 
 ```
- D[7:0], CLK, RST_N     DVDD domain                       AVDD domain
- ─────────────► jundac_logic ──SEL[11:0]──► level_shifter x12 ──SW, SWB──► cascode_switches ──CORE──► pad_network ──► PAD
+ D[7:0], CLK, RST_N, EN   DVDD domain                     AVDD domain
+ ─────────────► jundac_logic ──SEL[11:0], EN──► level_shifter x13 ──SW, SWB──► cascode_switches ──CORE──► pad_network ──► PAD
                 (3-to-7 decoder,                                        ▲ S[11:0]   ▲ VBC               (1 kohm || 10 pF)
                  12-bit register)       IREF ──► bias_mirror ──VBP──► unit_array    │
                                                              └─VBC──────────────────┘         esd_clamp: AVDD to AVSS
@@ -21,6 +21,13 @@ The three MSBs drive seven unary groups of 32 units and the five LSBs drive
 binary groups of 16, 8, 4, 2 and 1 units. Every unit is its own PMOS source
 (5.8 um by 4.7 um) under a per-group cascode and switch pair, so each unit
 draws its own mismatch.
+
+EN low powers the DAC down without a clock edge: the logic forces every
+switch line low and a thirteenth level shifter cuts the IREF pin from the
+mirror, shunts it to AVSS and pulls VBP to AVDD. A DVDD-absent detector
+shared by all thirteen shifters does the same while DVDD is missing. The
+register keeps its code, and full scale returns within 2 us of EN rising
+(doc/powerdown.rst).
 
 ## Results
 
@@ -89,11 +96,12 @@ Rows of the project's own, worst over tt, ss and ff in the same run:
 The planted faults are the decoder comparing with greater-or-equal (logic
 bench), the shifter's latch pull-downs at 2 um (shifter_pulldown_margin),
 the bias reference with seven units (model_fullscale), the model fit with
-ideal group weights (model_dnl_agreement) and a unit strapped to its
-neighbour's group (LVS of the unit array). The clamp is simulated from its
-extraction, which a schematic patch never reaches, so the earlier fault of a
-two-inverter clamp chain was replaced by the shifter fault. The clamp's
-netlist is held to its schematic by LVS and its behaviour by the clamp rows.
+ideal group weights (model_dnl_agreement), the IREF switch of the power-down
+path with its gate tied to AVSS (standby_ua), a unit strapped to its
+neighbour's group (LVS of the unit array), and the clamp's gate driver fed
+from the first inverter, drawn in both the schematic and the layout so that
+LVS still matches (tlp_clamp_1p33a in `signoff/esd_clamp.toml`, whose fault
+redraws and re-extracts the clamp).
 
 The unit array's, the pad network's and the clamp's own runs gave zero DRC
 errors and an LVS match. The hbm bench's late AVDD peak (after 0.5 us) is at
