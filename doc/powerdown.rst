@@ -26,7 +26,7 @@ the register's code again without a clock edge.
    * - Gate node and VBP pull-ups (PMOS)
      - bias_mirror
      - on, reference, array and cascode bias branch off
-   * - DVDD-absent detector (PMOS 0.3 um by 160 um against an NMOS gated by DVDD)
+   * - DVDD-absent detector (PMOS 0.3 um by 100 um against an NMOS gated by DVDD)
      - dvdd_detector
      - NOFF rises to AVDD while DVDD is missing
 
