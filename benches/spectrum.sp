@@ -4,6 +4,7 @@
 
 vavdd AVDD 0 {vdd}
 vdvdd DVDD 0 {dvdd}
+ven EN 0 {dvdd}
 iref IREF 0 31.37u
 
 * switch lines at DVDD through 1 kohm
@@ -20,7 +21,7 @@ rs9 ST9 SEL9 1k
 rs10 ST10 SEL10 1k
 rs11 ST11 SEL11 1k
 
-ndut AVDD 0 DVDD 0 IREF PAD SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 jundac_fit
+ndut AVDD 0 DVDD 0 IREF PAD SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 EN jundac_fit
 
 * load, 1 kohm in parallel with 10 pF
 rload PAD 0 1k

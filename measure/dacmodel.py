@@ -185,6 +185,32 @@ def linearity_errors(reference, model):
     return inl, dnl
 
 
+POWERDOWN_CASES = ("powerdown", "dvdd_off")
+
+
+def read_powerdown(path):
+    """PAD current of each powered-down case, one operating point each."""
+    plot = read_raw(path)
+    currents = {}
+    for case in POWERDOWN_CASES:
+        values = plot[case]
+        if values.size != 1:
+            raise MeasurementError(f"{path}: {case} holds {values.size} points, expected one")
+        currents[case] = float(values[0])
+    return currents
+
+
+def powerdown_figures(transistor, model):
+    """PAD currents of the transistors and of the model in each powered-down case, and their distance, in uA."""
+    figures = {}
+    for case in POWERDOWN_CASES:
+        if case not in transistor or case not in model:
+            raise MeasurementError(f"no {case} current from the {'model' if case in transistor else 'transistors'}")
+        pad, fitted = transistor[case] * 1e6, model[case] * 1e6
+        figures |= {f"{case}_pad_ua": pad, f"{case}_model_ua": fitted, f"{case}_error_ua": abs(fitted - pad)}
+    return figures
+
+
 def run_ngspice(deck, log):
     deck, log = Path(deck), Path(log)
     with log.open("w") as output:

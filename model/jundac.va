@@ -2,11 +2,11 @@
 `include "disciplines.vams"
 
 module jundac(AVDD, AVSS, DVDD, DVSS, IREF, PAD,
-              SEL0, SEL1, SEL2, SEL3, SEL4, SEL5, SEL6, SEL7, SEL8, SEL9, SEL10, SEL11);
+              SEL0, SEL1, SEL2, SEL3, SEL4, SEL5, SEL6, SEL7, SEL8, SEL9, SEL10, SEL11, EN);
     inout AVDD, AVSS, DVDD, DVSS, IREF, PAD;
-    input SEL0, SEL1, SEL2, SEL3, SEL4, SEL5, SEL6, SEL7, SEL8, SEL9, SEL10, SEL11;
+    input SEL0, SEL1, SEL2, SEL3, SEL4, SEL5, SEL6, SEL7, SEL8, SEL9, SEL10, SEL11, EN;
     electrical AVDD, AVSS, DVDD, DVSS, IREF, PAD;
-    electrical SEL0, SEL1, SEL2, SEL3, SEL4, SEL5, SEL6, SEL7, SEL8, SEL9, SEL10, SEL11;
+    electrical SEL0, SEL1, SEL2, SEL3, SEL4, SEL5, SEL6, SEL7, SEL8, SEL9, SEL10, SEL11, EN;
     electrical CORE;
 
     // group currents at CORE = 0 and the reference current they were fitted at
@@ -50,6 +50,10 @@ module jundac(AVDD, AVSS, DVDD, DVSS, IREF, PAD,
     parameter real ccore = 1e-12 from [0:inf);
     parameter real vwidth = 0.05 from (0:inf);
 
+    // DVDD below which the absent-supply detector powers the DAC down
+    parameter real vdetect = 0.5 from (0:inf);
+    parameter real vdetect_width = 0.02 from (0:inf);
+
     // terms that can be switched off (0 off, 1 on)
     parameter integer mismatch = 1 from [0:1];
     parameter integer resistance = 1 from [0:1];
@@ -59,7 +63,7 @@ module jundac(AVDD, AVSS, DVDD, DVSS, IREF, PAD,
     real unit, scale, vcore, vpad, half;
     real s0, s1, s2, s3, s4, s5, s6, s7, s8, s9, s10, s11;
     real u0, u1, u2, u3, u4, u5, u6, u7, u8, u9, u10, u11;
-    real on, off;
+    real on, off, enabled;
 
     analog function real steered;
         input vsel, half, width;
@@ -90,6 +94,11 @@ module jundac(AVDD, AVSS, DVDD, DVSS, IREF, PAD,
         s10 = steered(V(SEL10, DVSS), half, vwidth);
         s11 = steered(V(SEL11, DVSS), half, vwidth);
 
+        // power-down, pad leakage only
+        // The groups carry current again as soon as EN rises, because the bias
+        // wake-up time is not fitted.
+        enabled = steered(V(EN, DVSS), half, vwidth) * steered(V(DVDD, DVSS), vdetect, vdetect_width);
+
         // reference branch, a resistor in place of the diode-connected units
         I(AVDD, IREF) <+ V(AVDD, IREF) * iref / vref;
         scale = V(AVDD, IREF) / vref;
@@ -115,13 +124,13 @@ module jundac(AVDD, AVSS, DVDD, DVSS, IREF, PAD,
            + s3 * (u3 - g3 * vcore) + s4 * (u4 - g4 * vcore) + s5 * (u5 - g5 * vcore)
            + s6 * (u6 - g6 * vcore) + s7 * (u7 - g7 * vcore) + s8 * (u8 - g8 * vcore)
            + s9 * (u9 - g9 * vcore) + s10 * (u10 - g10 * vcore) + s11 * (u11 - g11 * vcore);
-        I(AVDD, CORE) <+ on;
+        I(AVDD, CORE) <+ enabled * on;
 
         // switched-off groups steer to AVSS
         off = (1 - s0) * u0 + (1 - s1) * u1 + (1 - s2) * u2 + (1 - s3) * u3
             + (1 - s4) * u4 + (1 - s5) * u5 + (1 - s6) * u6 + (1 - s7) * u7
             + (1 - s8) * u8 + (1 - s9) * u9 + (1 - s10) * u10 + (1 - s11) * u11;
-        I(AVDD, AVSS) <+ off;
+        I(AVDD, AVSS) <+ enabled * off;
 
         // series resistor
         I(CORE, PAD) <+ V(CORE, PAD) / rs;

@@ -1,11 +1,16 @@
 import math
+import re
+from pathlib import Path
 
 import numpy
 import pytest
 
 from measure import dacmodel
 from measure.errors import MeasurementError
+from measure.raw import read_raw
 from rawwriter import write_raw
+
+ROOT = Path(__file__).resolve().parents[1]
 
 UNIT = 1e-3 / 255
 WEIGHTS = numpy.array(dacmodel.WEIGHTS)
@@ -189,3 +194,89 @@ def test_failed_ngspice_run_fails(tmp_path):
     deck.write_text("broken deck\nr1 a 0 1k\n.control\nop\nnot_a_command\n.endc\n.end\n")
     with pytest.raises(MeasurementError, match="ngspice failed"):
         dacmodel.run_ngspice(deck, tmp_path / "broken.log")
+
+
+POWERDOWN = {"powerdown": -2e-9, "dvdd_off": 5e-9}
+
+
+def test_powerdown_known_answer():
+    figures = dacmodel.powerdown_figures(POWERDOWN, {"powerdown": 38e-9, "dvdd_off": 4.5e-9})
+    assert figures["powerdown_pad_ua"] == pytest.approx(-0.002, rel=1e-9)
+    assert figures["powerdown_model_ua"] == pytest.approx(0.038, rel=1e-9)
+    assert figures["powerdown_error_ua"] == pytest.approx(0.040, rel=1e-9)
+    assert figures["dvdd_off_pad_ua"] == pytest.approx(0.005, rel=1e-9)
+    assert figures["dvdd_off_model_ua"] == pytest.approx(0.0045, rel=1e-9)
+    assert figures["dvdd_off_error_ua"] == pytest.approx(0.0005, rel=1e-6)
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_powerdown_error_both_orders(swap):
+    model = {"powerdown": 98e-9, "dvdd_off": -15e-9}
+    transistor, model = (model, POWERDOWN) if swap else (POWERDOWN, model)
+    figures = dacmodel.powerdown_figures(transistor, model)
+    assert figures["powerdown_error_ua"] == pytest.approx(0.1, rel=1e-9)
+    assert figures["dvdd_off_error_ua"] == pytest.approx(0.02, rel=1e-9)
+
+
+@pytest.mark.parametrize("missing", ["transistors", "model"])
+def test_powerdown_case_missing_fails(missing):
+    short = {"powerdown": -2e-9}
+    pair = (short, POWERDOWN) if missing == "transistors" else (POWERDOWN, short)
+    with pytest.raises(MeasurementError, match=f"no dvdd_off current from the {missing}"):
+        dacmodel.powerdown_figures(*pair)
+
+
+def test_read_powerdown(tmp_path):
+    path = write_raw(tmp_path / "model_powerdown.raw", {"powerdown": [-2e-9], "dvdd_off": [5e-9]}, plotname="op")
+    assert dacmodel.read_powerdown(path) == pytest.approx(POWERDOWN, rel=1e-12)
+
+
+@pytest.mark.parametrize("columns, message", [
+    ({"powerdown": [-2e-9]}, "no vector 'dvdd_off'"),
+    ({"powerdown": [-2e-9, -3e-9], "dvdd_off": [5e-9, 6e-9]}, "holds 2 points"),
+    ({"powerdown": [-2e-9], "dvdd_off": [numpy.nan]}, "non-finite"),
+])
+def test_garbled_powerdown_fails(tmp_path, columns, message):
+    path = write_raw(tmp_path / "model_powerdown.raw", columns)
+    with pytest.raises(MeasurementError, match=message):
+        dacmodel.read_powerdown(path)
+
+
+def test_missing_powerdown_fails(tmp_path):
+    with pytest.raises(MeasurementError, match="cannot read"):
+        dacmodel.read_powerdown(tmp_path / "model_powerdown.raw")
+
+
+def test_model_powers_down(tmp_path):
+    fit = planted_fit()
+    (tmp_path / "card.spice").write_text(fit.card())
+    dacmodel.compile_model(ROOT, tmp_path)
+    deck = tmp_path / "model_powerdown.sp"
+    deck.write_text(dacmodel.deck_text("model power-down", [tmp_path / "card.spice"],
+                                       (ROOT / "tests/cases/model_powerdown.sp").read_text()))
+    dacmodel.run_ngspice(deck, tmp_path / "model_powerdown.log")
+
+    plot = read_raw(tmp_path / "model_powerdown.raw")
+    assert plot["running"][0] == pytest.approx(sum(fit.currents), rel=1e-4)
+    leakage = -dacmodel.leakage_at(LEAKAGE, 0.0)
+    currents = dacmodel.read_powerdown(tmp_path / "model_powerdown.raw")
+    assert currents == pytest.approx(dict.fromkeys(dacmodel.POWERDOWN_CASES, leakage), abs=1e-11)
+    assert plot["dvdd_low"][0] == pytest.approx(leakage, abs=1e-11)
+
+
+def module_ports():
+    text = (ROOT / "model/jundac.va").read_text()
+    found = re.search(r"module\s+jundac\s*\(([^)]*)\)", text)
+    return [port.strip() for port in found[1].split(",")]
+
+
+@pytest.mark.parametrize("bench", ["model_sweep.sp", "spectrum.sp"])
+def test_benches_pass_every_port(bench):
+    ports = module_ports()
+    assert ports[-1] == "EN" and len(ports) == 19
+    instances = [line.split() for line in (ROOT / "benches" / bench).read_text().splitlines()
+                 if line[:1].lower() in ("x", "n") and line.split()[-1].startswith("jundac")]
+    assert instances
+    for words in instances:
+        assert len(words) == len(ports) + 2
+        assert words[3] == "DVDD" and words[7:-1] == ports[6:]
