@@ -44,8 +44,16 @@ vrst RSTS 0 pwl(0 0 {rstrelease} 0 {rstrelease+0.2n} {dvdd})
 rrst RSTS RST_N 200
 crst RST_N 0 500f
 
-xlogic D0 D1 D2 D3 D4 D5 D6 D7 CLK RST_N SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 DVDD 0 frontend
-xdut AVDD 0 DVDD 0 IREF PAD SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 jundac
+* enabled throughout
+* The macro's EN line is tied to DVDD here, because d_cosim holds its outputs
+* at 0 through the operating point and the run would start in power-down.
+vens ENS 0 {dvdd}
+ren ENS EN 200
+cen EN 0 500f
+
+xlogic D0 D1 D2 D3 D4 D5 D6 D7 CLK RST_N EN SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 ENLINE DVDD 0
++ frontend
+xdut AVDD 0 DVDD 0 IREF PAD SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 DVDD jundac
 
 * load, 1 kohm in parallel with 10 pF
 vload PAD LOAD 0
@@ -55,9 +63,22 @@ cload PAD 0 10p
 .control
 set num_threads=1
 save i(vload)
+save @r.xdut.xbusvpd.r1[i] @r.xdut.xbusspd.r1[i]
 tran 1n 500n
 meas tran ileak avg i(vload) from=400n to=500n
 let zero = abs(ileak)*1e6
 echo "zero_code_ua = $&zero"
+
+* pad network terms, from the buses that only the pad network hangs on
+* The source term flows from AVDD_CL into AVDD_PD, and the PMOS diodes pass it
+* into PAD and CORE. The sink term flows from AVSS_PD into AVSS, and the NMOS
+* diodes draw it from PAD and CORE. Rparasitic is a subcircuit, so the current
+* is that of its inner R1, positive from its first node to its second.
+meas tran isource avg @r.xdut.xbusvpd.r1[i] from=400n to=500n
+meas tran isink avg @r.xdut.xbusspd.r1[i] from=400n to=500n
+let source = isource*1e6
+let sink = isink*1e6
+echo "pad_source_ua = $&source"
+echo "pad_sink_ua = $&sink"
 .endc
 .end
