@@ -1,15 +1,33 @@
-* measure.dacmodel puts the title line and the includes of the header, the
-* cells, cells/jundac.spice and model_lines.spice in front of this body.
+* measure.dacmodel puts the title line, the includes of the header, the
+* cells, cells/jundac.spice and model_lines.spice, and powerdown_cases
+* (1 for the model bench) in front of this body.
 * Everything runs on the one xdut, because a second instance or deck would
 * draw another mismatch sample.
 
 * supplies and reference
 vavdd AVDD 0 {vdd}
 vdvdd DVDD 0 {dvdd}
+ven EN 0 {dvdd}
+.csparam level={dvdd}
 iref IREF 0 31.37u
 
-xdut AVDD 0 DVDD 0 IREF OUT SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 jundac
+xdut AVDD 0 DVDD 0 IREF OUT SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 EN jundac
 vpad OUT PAD 0
+
+* lines of the powered-down cases, open until then
+vlines LINES 0 0
+rl0 LINES SEL0 1e12
+rl1 LINES SEL1 1e12
+rl2 LINES SEL2 1e12
+rl3 LINES SEL3 1e12
+rl4 LINES SEL4 1e12
+rl5 LINES SEL5 1e12
+rl6 LINES SEL6 1e12
+rl7 LINES SEL7 1e12
+rl8 LINES SEL8 1e12
+rl9 LINES SEL9 1e12
+rl10 LINES SEL10 1e12
+rl11 LINES SEL11 1e12
 
 * load, 1 kohm in parallel with 10 pF
 rload PAD 0 1k
@@ -38,6 +56,10 @@ let vcore = {$settled}.v(xdut.core)[1,256]
 let vref = {$settled}.v(avdd)[1,256] - {$settled}.v(iref)[1,256]
 write model_sweep.raw code ipad vpad vcore vref
 
+* Between the two CORE voltages a group's current moves by a few nA, below
+* what the run's reltol of 1e-4 resolves, so the held points are solved tighter.
+option reltol=1e-6
+
 * pad held: code 0 at three pad voltages, then each group alone at two
 alter rforce = 1e-3
 dc vforce 0 1 0.5
@@ -52,6 +74,8 @@ let ipad = i(vpad)
 let vpad = v(pad)
 let vcore = v(xdut.core)
 write model_groups.raw group ipad vpad vcore
+
+option reltol=1e-4
 
 * pad admittance at mid scale into the load
 alter rforce = 1e12
@@ -70,4 +94,32 @@ let vpad_im = imag({$acplot}.vpad)
 let vcore_re = real({$acplot}.vcore)
 let vcore_im = imag({$acplot}.vcore)
 write model_ac.raw frequency ipad_re ipad_im vpad_re vpad_im vcore_re vcore_im
+
+* powered down at code 255: EN low, then DVDD, EN and every line at 0 V
+* Each case is a transient read 8 to 10 us after it starts, because Newton
+* finds no operating point with the bias off. The lines come from LINES, as
+* behind the staircase sources the bias-off transient takes steps of a few ns.
+* Only the model bench asks for these cases.
+if powerdown_cases > 0.5
+  foreach k 0 1 2 3 4 5 6 7 8 9 10 11
+    alter rs{$k} = 1e12
+    alter rl{$k} = 1k
+  end
+  alter vlines dc = $&level
+  alter @vlines[pwl] = [ 0 $&level 1 $&level ]
+  alter @ven[pwl] = [ 0 $&level 1u $&level 1.002u 0 ]
+  tran 20n 11u 0 100n
+  meas tran powerdown avg i(vpad) from=9u to=11u
+  set enlow = $curplot
+  alter @vlines[pwl] = [ 0 $&level 1u $&level 1.002u 0 ]
+  alter @ven[pwl] = [ 0 $&level 1u $&level 2u 0 ]
+  alter @vdvdd[pwl] = [ 0 $&level 1u $&level 2u 0 ]
+  tran 20n 11u 0 100n
+  meas tran dvdd_off avg i(vpad) from=9u to=11u
+  set dvddoff = $curplot
+  setplot new
+  let powerdown = {$enlow}.powerdown
+  let dvdd_off = {$dvddoff}.dvdd_off
+  write model_powerdown.raw powerdown dvdd_off
+end
 .endc

@@ -228,12 +228,16 @@ def deck_text(title, includes, body):
     return "\n".join(lines) + "\n"
 
 
-def characterise(folder, header, netlist, root, iref=31.37e-6):
-    """Sweep and characterise one DAC instance in one ngspice run, fit it, and write the fit into folder."""
+def characterise(folder, header, netlist, root, iref=31.37e-6, powerdown=False):
+    """Sweep and characterise one DAC instance in one ngspice run, fit it, and write the fit into folder.
+
+    With powerdown the same run ends with the powered-down cases, read by read_powerdown.
+    """
     folder, root = Path(folder), Path(root)
     deck = folder / "model_transistors.sp"
     includes = [header, netlist, root / "cells/jundac.spice", root / "benches/model_lines.spice"]
-    deck.write_text(deck_text("jundac model characterisation", includes, (root / "benches/model_transistors.sp").read_text()))
+    body = f".csparam powerdown_cases={int(powerdown)}\n" + (root / "benches/model_transistors.sp").read_text()
+    deck.write_text(deck_text("jundac model characterisation", includes, body))
     run_ngspice(deck, folder / "model_transistors.log")
 
     result = read_characterisation(folder, iref)

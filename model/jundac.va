@@ -51,8 +51,13 @@ module jundac(AVDD, AVSS, DVDD, DVSS, IREF, PAD,
     parameter real vwidth = 0.05 from (0:inf);
 
     // DVDD below which the absent-supply detector powers the DAC down
-    parameter real vdetect = 0.5 from (0:inf);
-    parameter real vdetect_width = 0.02 from (0:inf);
+    // At tt the transistors' full scale falls to half at DVDD = 0.530 V on a
+    // 10 mV/us ramp, and from 90 % to 10 % within 2 mV, as the shifters' latches flip.
+    parameter real vdetect = 0.53 from (0:inf);
+    parameter real vdetect_width = 0.01 from (0:inf);
+
+    // IREF shunt to AVSS in power-down, 22.9 mV against the 31.37 uA sink at tt
+    parameter real rshunt = 730 from (0:inf);
 
     // terms that can be switched off (0 off, 1 on)
     parameter integer mismatch = 1 from [0:1];
@@ -99,8 +104,10 @@ module jundac(AVDD, AVSS, DVDD, DVSS, IREF, PAD,
         // wake-up time is not fitted.
         enabled = steered(V(EN, DVSS), half, vwidth) * steered(V(DVDD, DVSS), vdetect, vdetect_width);
 
-        // reference branch, a resistor in place of the diode-connected units
-        I(AVDD, IREF) <+ V(AVDD, IREF) * iref / vref;
+        // reference branch, a resistor in place of the diode-connected units,
+        // and the pin shunted to AVSS in power-down
+        I(AVDD, IREF) <+ enabled * V(AVDD, IREF) * iref / vref;
+        I(IREF, AVSS) <+ (1 - enabled) * V(IREF, AVSS) / rshunt;
         scale = V(AVDD, IREF) / vref;
 
         // unit mismatch: without it every group carries its weight in mean units

@@ -262,6 +262,8 @@ def test_model_powers_down(tmp_path):
     currents = dacmodel.read_powerdown(tmp_path / "model_powerdown.raw")
     assert currents == pytest.approx(dict.fromkeys(dacmodel.POWERDOWN_CASES, leakage), abs=1e-11)
     assert plot["dvdd_low"][0] == pytest.approx(leakage, abs=1e-11)
+    assert plot["iref_running"][0] == pytest.approx(3.3 - fit.vref, abs=1e-6)
+    assert plot["iref_powerdown"][0] == pytest.approx(-31.37e-6 * 730, rel=1e-4)
 
 
 def module_ports():
@@ -270,7 +272,7 @@ def module_ports():
     return [port.strip() for port in found[1].split(",")]
 
 
-@pytest.mark.parametrize("bench", ["model_sweep.sp", "spectrum.sp"])
+@pytest.mark.parametrize("bench", ["model_transistors.sp", "model_sweep.sp", "spectrum.sp"])
 def test_benches_pass_every_port(bench):
     ports = module_ports()
     assert ports[-1] == "EN" and len(ports) == 19

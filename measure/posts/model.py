@@ -32,7 +32,8 @@ def model_sweep(folder, fit):
     dacmodel.run_ngspice(deck, folder / "model_sweep.log")
 
     plot = read_raw(folder / "model_currents.raw")
-    return {label: order_by_code(plot["code"], plot[label]) for _, label, _ in VARIANTS}
+    sweeps = {label: order_by_code(plot["code"], plot[label]) for _, label, _ in VARIANTS}
+    return sweeps, dacmodel.read_powerdown(folder / "model_currents_powerdown.raw")
 
 
 def split_table(transistor, model):
@@ -49,8 +50,9 @@ def split_table(transistor, model):
 def measure():
     folder = Path(environment("SIGNOFF_DIR"))
     header, netlist = environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST")
-    measured = dacmodel.characterise(folder, header, netlist, ROOT)
-    model = model_sweep(folder, measured.fit)
+    measured = dacmodel.characterise(folder, header, netlist, ROOT, powerdown=True)
+    model, model_powerdown = model_sweep(folder, measured.fit)
+    powerdown = dacmodel.read_powerdown(folder / "model_powerdown.raw")
     (folder / "model_split.txt").write_text(split_table(measured.currents, model))
 
     transistor = endpoint_linearity(measured.currents)
@@ -69,6 +71,7 @@ def measure():
         "c_core_pf": measured.fit.ccore * 1e12,
         "rs_ohm": measured.fit.rs,
     }
+    figures |= dacmodel.powerdown_figures(powerdown, model_powerdown)
     for label in ("mismatch", "resistance", "leakage"):
         alone = endpoint_linearity(model[label])
         figures[f"inl_lsb_{label}_only"] = float(numpy.max(numpy.abs(alone.inl)))

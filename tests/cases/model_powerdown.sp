@@ -35,7 +35,9 @@ set dvddlow = $curplot
 setplot new
 let running = {$running}.i(vload)
 let powerdown = {$enlow}.i(vload)
+let iref_running = {$running}.v(iref)
+let iref_powerdown = {$enlow}.v(iref)
 let dvdd_off = {$dvddoff}.i(vload)
 let dvdd_low = {$dvddlow}.i(vload)
-write model_powerdown.raw running powerdown dvdd_off dvdd_low
+write model_powerdown.raw running powerdown dvdd_off dvdd_low iref_running iref_powerdown
 .endc
