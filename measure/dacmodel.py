@@ -185,6 +185,32 @@ def linearity_errors(reference, model):
     return inl, dnl
 
 
+POWERDOWN_CASES = ("powerdown", "dvdd_off")
+
+
+def read_powerdown(path):
+    """PAD current of each powered-down case, one operating point each."""
+    plot = read_raw(path)
+    currents = {}
+    for case in POWERDOWN_CASES:
+        values = plot[case]
+        if values.size != 1:
+            raise MeasurementError(f"{path}: {case} holds {values.size} points, expected one")
+        currents[case] = float(values[0])
+    return currents
+
+
+def powerdown_figures(transistor, model):
+    """PAD currents of the transistors and of the model in each powered-down case, and their distance, in uA."""
+    figures = {}
+    for case in POWERDOWN_CASES:
+        if case not in transistor or case not in model:
+            raise MeasurementError(f"no {case} current from the {'model' if case in transistor else 'transistors'}")
+        pad, fitted = transistor[case] * 1e6, model[case] * 1e6
+        figures |= {f"{case}_pad_ua": pad, f"{case}_model_ua": fitted, f"{case}_error_ua": abs(fitted - pad)}
+    return figures
+
+
 def run_ngspice(deck, log):
     deck, log = Path(deck), Path(log)
     with log.open("w") as output:
@@ -202,12 +228,16 @@ def deck_text(title, includes, body):
     return "\n".join(lines) + "\n"
 
 
-def characterise(folder, header, netlist, root, iref=31.37e-6):
-    """Sweep and characterise one DAC instance in one ngspice run, fit it, and write the fit into folder."""
+def characterise(folder, header, netlist, root, iref=31.37e-6, powerdown=False):
+    """Sweep and characterise one DAC instance in one ngspice run, fit it, and write the fit into folder.
+
+    With powerdown the same run ends with the powered-down cases, read by read_powerdown.
+    """
     folder, root = Path(folder), Path(root)
     deck = folder / "model_transistors.sp"
     includes = [header, netlist, root / "cells/jundac.spice", root / "benches/model_lines.spice"]
-    deck.write_text(deck_text("jundac model characterisation", includes, (root / "benches/model_transistors.sp").read_text()))
+    body = f".csparam powerdown_cases={int(powerdown)}\n" + (root / "benches/model_transistors.sp").read_text()
+    deck.write_text(deck_text("jundac model characterisation", includes, body))
     run_ngspice(deck, folder / "model_transistors.log")
 
     result = read_characterisation(folder, iref)
