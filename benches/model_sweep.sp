@@ -52,12 +52,12 @@ let leakage = i(vload_l)
 let ideal = i(vload_i)
 write model_currents.raw code full mismatch resistance leakage ideal
 
-* powered down: EN low at code 255, then DVDD at 0 with EN and every line at 0 V
-alter vstep dc = 255
+* powered down from code 255: EN low with the lines at 0 V, as the logic's
+* gate drives them, then DVDD at 0 as well
+alter vstep dc = 0
 alter ven dc = 0
 op
 set enlow = $curplot
-alter vstep dc = 0
 alter vdvdd dc = 0
 op
 set dvddoff = $curplot

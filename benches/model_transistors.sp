@@ -95,18 +95,23 @@ let vcore_re = real({$acplot}.vcore)
 let vcore_im = imag({$acplot}.vcore)
 write model_ac.raw frequency ipad_re ipad_im vpad_re vpad_im vcore_re vcore_im
 
-* powered down at code 255: EN low, then DVDD, EN and every line at 0 V
+* powered down from code 255: EN low, then DVDD, EN and every line at 0 V
+* In both cases the lines fall with EN, as the logic's gate drives them.
 * Each case is a transient read 8 to 10 us after it starts, because Newton
 * finds no operating point with the bias off. The lines come from LINES, as
 * behind the staircase sources the bias-off transient takes steps of a few ns.
+* The staircase's trtol and order do not serve these transients: with them
+* the DVDD ramp's step overshoots to 0.3 us and ends as timestep too small
+* at one mismatch sample, so ngspice's default control stands here.
 * Only the model bench asks for these cases.
 if powerdown_cases > 0.5
+  option trtol=7 maxord=2
   foreach k 0 1 2 3 4 5 6 7 8 9 10 11
     alter rs{$k} = 1e12
     alter rl{$k} = 1k
   end
   alter vlines dc = $&level
-  alter @vlines[pwl] = [ 0 $&level 1 $&level ]
+  alter @vlines[pwl] = [ 0 $&level 1u $&level 1.002u 0 ]
   alter @ven[pwl] = [ 0 $&level 1u $&level 1.002u 0 ]
   tran 20n 11u 0 100n
   meas tran powerdown avg i(vpad) from=9u to=11u
