@@ -372,7 +372,9 @@ model, the flow and the datasheet.
      - minor
      - The model follows EN and DVDD.
      - ``model`` bench cases with EN low and with DVDD at 0, each against
-       the transistors' PAD current of the same instance.
+       the transistors' PAD current of the same instance: rows
+       ``model_powerdown`` and ``model_dvdd_off`` (at most 0.1 uA apart, tt,
+       5 samples).
      - yes
    * - 36
      - The flow's slow and fast corners time one extraction, not the kit's

@@ -109,8 +109,9 @@ most 1.58 V at 2 and 4 kV over the three corners, and PAD and CORE peak at
 7.36 V and 3.90 V (ss, 85 C, 4 kV). The pin matrix at 4 kV, run by `make
 crossings` outside CI, meets every stretch row at tt, ss, ff and with ss
 transistors against bcs passives at 85 C: at worst AVDD - AVSS 3.63 V,
-CORE - AVSS 4.14 V (PAD+ to AVSS), CORE - AVDD 4.60 V and CORE - SW 4.48 V
-(PAD- to AVDD), all at that last condition (doc/crossings.rst). The clamp
+CORE - AVSS 4.14 V (PAD+ to AVSS), CORE - AVDD 4.60 V and CORE - SW 3.53 V
+(PAD- to AVDD), all at that last condition (doc/crossings.rst, schematic
+of the shifters and bias with the power-down devices, EN floating). The clamp
 was doubled to 8000 um for those rows (doc/failures/matrix_4kv_core.rst). The
 discharge figures come from compact models without snapback or
 self-heating. No block holds a feedback amplifier or a self-biased loop (the
@@ -244,9 +245,10 @@ specification's ranges that the sign-off corners leave out (the corners in
 `benches/crossings.toml`), and the pin matrix at tt, ss and ff for its 4 kV
 stretch rows, which CI leaves out for its time. It writes the results to
 `doc/crossings.rst` and exits non-zero when any row there is missed or not
-measured, after the record is written. It is not part of CI. Its last run
-took 11.5 minutes with eight runs at once (`make crossings
-CROSSING_JOBS=8`, 35 CPU-minutes) and met every row. `make drc-macro`
+measured, after the record is written. It is not part of CI. Its last run,
+on commit 0476785 with no file changed, took 18.4 minutes with four runs at
+once (`make crossings CROSSING_JOBS=4`, 42 CPU-minutes with the build,
+beside a sign-off run on the other four cores) and met every row. `make drc-macro`
 runs the kit's DRC on the floorplan, also outside CI.
 
 Also outside CI: `make plots` makes the datasheet's plots from their own
