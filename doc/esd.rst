@@ -317,16 +317,25 @@ driver and the gate capacitor unchanged. Its TLP voltage at 1.33 A fell from
 
 On the 8000 um clamp, ``make crossings`` (doc/crossings.rst) meets every
 4 kV row at tt, ss and ff, -40 C and 85 C, and with ss transistors against
-bcs passives at 85 C. The largest figures there are AVDD - AVSS 3.63 V,
-CORE - AVSS 4.14 V (stress 1), CORE - AVDD 4.60 V and CORE - SW 4.48 V
-(stress 4), all with ss transistors against bcs passives at 85 C. In the
-whole run of ``signoff run signoff/jundac.toml`` the 2 kV rows give, at
-ss, 85 C, AVDD - AVSS 2.91 V (stress 4), CORE - AVSS 3.37 V (stress 1),
-CORE - AVDD 3.76 V and CORE - SW 3.19 V (stress 4), against 2.88, 3.62,
-4.02 and 4.02 V with the 4000 um clamp. Every 2 kV figure has at least
-1.2 V of margin to its row. Under stress 4 at 2 kV, CORE - SW now sits
-0.57 V under CORE - AVDD, where the two were equal with the 4000 um clamp;
-at 4 kV, ss, 85 C they are equal (4.39 V). The switch gates sit near AVDD
+bcs passives at 85 C. The largest figures there, on commit 0476785 with the
+power-down devices, are AVDD - AVSS 3.63 V, CORE - AVSS 4.14 V (stress 1),
+CORE - AVDD 4.60 V and CORE - SW 3.53 V (stress 4), all with ss transistors
+against bcs passives at 85 C. In the whole run of ``signoff run
+signoff/jundac.toml`` on the same commit the 2 kV rows give, at ss, 85 C,
+AVDD - AVSS 2.91 V (stress 4), CORE - AVSS 3.37 V (stress 1), CORE - AVDD
+3.75 V and CORE - SW 3.00 V (stress 4), against 2.88, 3.62, 4.02 and
+4.02 V with the 4000 um clamp. Before the power-down mode (each shifter
+with its own keeper, no detector, IREF switch or EN line) CORE - SW under
+stress 4 was 4.48 V at 4 kV and 3.19 V at 2 kV. Under stress 1 at 2 kV
+(ss, 85 C) CORE - SW rose from 1.42 to 2.70 V: at its peak, 3.8 ns into the
+zap with CORE at 2.77 V, the unary groups' gates SW0 to SW6 sit at 1.74 V
+and the binary groups' SW7 to SW11 at 0.07 to 1.42 V (read from that run's
+matrix.raw). Every other matrix figure of the datasheet's table moved by
+less than 0.03 V. Which of the new devices moves the switch gates in the
+zap was not separated by a run. Every 2 kV figure has at least
+1.2 V of margin to its row. Under stress 4 at 2 kV, CORE - SW sits 0.75 V
+under CORE - AVDD, where the two were equal with the 4000 um clamp; at
+4 kV, ss, 85 C it sits 1.01 V under it (3.38 against 4.39 V). The switch gates sit near AVDD
 in the unpowered macro; why they stay further under it at the lower peak
 was not examined in the waveforms.
 

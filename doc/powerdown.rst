@@ -89,3 +89,32 @@ current decays with the load's 10 ns time constant. The row
 powerdown_entry_us takes the time to 0.5 LSB, and powerdown_entry_peak holds
 the largest PAD current in the 2 us after the edge to full scale plus half
 an LSB.
+
+Figures of the run
+------------------
+
+From the whole run of ``signoff run signoff/jundac.toml`` on commit 0476785
+(extracted unit array, pad network and clamp, the bias mirror, switches,
+shifters and detector from their schematics), which ended SIGNOFF PASS:
+
+- ``standby_ua``: 0.358 uA at tt, 0.295 uA at ss and 0.603 uA at ff with
+  EN low; 0.035, 0.013 and 0.126 uA with DVDD at 0. With EN low the
+  detector's pull-up takes 0.28 to 0.32 uA of it, and at ff DVDD adds
+  0.155 uA.
+- ``powerdown_pad_ua``: 0.030 uA at ff, 0.008 uA at tt; the IREF pin sits
+  at -24 to -28 mV against AVSS.
+- ``wakeup_us``: 1.80 to 1.92 us over the corners (1.85 us at tt), inside
+  the 2.1 to 2.4 us estimate above (which part of the estimate is
+  pessimistic was not separated in the waveforms); ``wakeup_peak``
+  1.00000.
+- ``powerdown_entry_us``: 0.093 to 0.094 us; ``powerdown_entry_peak`` at
+  most 1.0012 of full scale (ff).
+- ``sequencing_powerdown_pad``: at most 0.114 uA (ff), the same figure to
+  five digits as the run with EN high (``sequencing_pad``).
+- ``model_powerdown`` and ``model_dvdd_off``: the model and the
+  transistors give the same 0.367 nA into the pad to within 33 fA at tt
+  over 5 samples.
+
+The powerdown bench's 9 runs took 314 s summed in that run. Removing the
+twelve shifters' own keepers took 8.7 uA off the AVDD current at full scale
+(power row 3.459 mW against 3.487 mW before the power-down mode).
