@@ -106,7 +106,8 @@ dnl and inl fell from 0.108 and 0.086 LSB, because the new devices take
 their own mismatch draws from the same seeds and every sample's array
 draws differ; the AVDD current at full scale fell by 8.7 uA (the twelve
 shifters' own keepers went, in favour of the one detector), so the power
-row fell from 3.49 to 3.46 mW; the logic grew with EN (86 uW, 0.061 uW of
+row fell from 3.49 to 3.46 mW; the routed logic, with EN's gates and each
+flow corner on its own extraction, gives 86 uW against 77.9 uW (0.061 uW of
 it leakage). doc/powerdown.rst and the datasheet's standby table give the
 power-down figures term by term.
 
