@@ -81,8 +81,10 @@ Electrical characteristics
 --------------------------
 
 Every figure below comes from one run of ``signoff run
-signoff/jundac.toml`` (8 cores, logs in build/signoff/jundac), generated into
-``datasheet_figures.rst`` by ``make datasheet``. CI runs the same
+signoff/jundac.toml`` on commit 0476785 (4 jobs on 8 cores, logs in
+build/signoff/jundac), generated into ``datasheet_figures.rst`` by ``make
+datasheet``; the clean-clone CI run of commit 93d9b27 gave the same
+figures. CI runs the same
 configuration and fails when ``make datasheet-check`` finds that its figures
 differ from the committed ones. The corners are tt (3.3 V, DVDD 1.2 V,
 27 C), ss (3.0 V, DVDD 1.08 V, -40 C, wcs passives) and ff (3.6 V,

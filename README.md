@@ -33,7 +33,9 @@ register keeps its code, and full scale returns within 2 us of EN rising
 
 Figures from a whole run of `signoff run signoff/jundac.toml -j 4` on
 commit 0476785 (`make signoff SIGNOFF_JOBS=4` on 8 cores), which ended
-SIGNOFF PASS (spec 48 of 48, goals 1 of 1, faults 5 of 5), with
+SIGNOFF PASS (spec 48 of 48, goals 1 of 1, faults 5 of 5); the clean-clone
+CI run of commit 93d9b27 ended the same way, and `make datasheet-check`
+found its figures equal to these. Conditions are
 ss at 3.0 V and -40 C and ff at 3.6 V and 85 C unless the row sets its own
 condition, and tt at 3.3 V, DVDD 1.2 V, 27 C. Every DAC bench simulates the
 drawn blocks from their layouts (the unit array's Magic extraction,
@@ -137,33 +139,46 @@ bias is driven from IREF), so no stability or start-up row applies.
 
 ### CPU time
 
-Times of the clean-clone `.ci/run` of commit 21bc09f (8 cores, empty HOME),
-which took 31 minutes and 203 CPU-minutes in all: setup, build and tests,
-the three block configurations in about a minute, and `signoff run
-signoff/jundac.toml -j 8` with 1,370 s of spec and 368 s of faults. Each
-run's time is read from its folder in build/signoff/jundac/spec (the first
-file of the run to the last), with eight runs at once.
+Times of the clean-clone `.ci/run` of commit 93d9b27 (8 cores, empty HOME),
+which took 43.9 minutes and 231 CPU-minutes in all: setup, build and tests
+in 2.3 minutes, the three block configurations in 1.3 minutes, and `signoff
+run signoff/jundac.toml -j 8` with 1,504 s of spec and 914 s of faults. Each
+run's time is read from its folder in build/signoff/jundac/spec or
+build/signoff/jundac/faults (the first file of the run to the last).
 
 | Bench | Runs | Summed run time, eight at once (s) |
 |---|---|---|
-| linearity | 60 | 7,965 |
-| model | 5 | 672 |
-| matrix | 36 | 487 |
-| function | 3 | 476 |
-| hbm | 12 | 462 |
-| spectrum | 3 | 405 |
-| settling | 3 | 136 |
-| leakage | 3 | 76 |
-| sequencing | 3 | 69 |
-| power | 1 | 38 |
-| level_shifter, clamp_idle, clamp_powerup, bias_filter, flow, logic | 17 | 11 |
-| faults (10 model runs, level_shifter, logic) | | 368 s wall |
+| linearity | 60 | 7,829 |
+| model | 5 | 844 |
+| matrix | 36 | 619 |
+| hbm | 12 | 585 |
+| function | 3 | 539 |
+| spectrum | 3 | 434 |
+| powerdown | 9 | 339 |
+| sequencing | 6 | 131 |
+| settling | 3 | 127 |
+| leakage | 3 | 86 |
+| power | 1 | 36 |
+| level_shifter, clamp_idle, clamp_powerup, bias_filter, flow, logic | 17 | 18 |
 
-A linearity run takes 133 s with eight at once. Eight runs at once slow each
-other by about 1.4 (98 s each at `-j 8` against 71 s alone, measured with
-the earlier two-vertex ramps), so on a 2-core machine the 203 CPU-minutes
-shrink to about 145, and `.ci/run` is expected to take about 80 minutes
-there. The linearity run's own budget of 30 s is still missed (signoff/pending).
+| Fault (one core each) | Runs | Wall time (s) |
+|---|---|---|
+| bias_reference (model bench) | 5 | 911 |
+| model_fit (model bench) | 5 | 910 |
+| iref_switch (powerdown bench) | 6 | 162 |
+| decoder_ge (logic) | 1 | 11 |
+| shifter_pulldown (level_shifter) | 6 | 6 |
+
+The run is 3.9 minutes over the 40-minute budget, and the item stays in
+signoff/pending (`ci_budget`): signoff gives each of the five faults one of
+the eight cores, so the two faults on the model bench run their five
+samples one after another (doc/failures/ci_budget_faults.rst). A linearity
+run takes about 130 s with eight at once. Eight runs at once slow each other
+by about 1.4 (98 s each at `-j 8` against 71 s alone, measured with the
+earlier two-vertex ramps), so on a 2-core machine the 231 CPU-minutes would
+shrink to about 165, and `.ci/run` is expected to take about 85 minutes
+there; this was estimated, not run. The linearity run's own budget of 30 s
+is still missed (signoff/pending).
 
 ## Pad network, clamp and floorplan
 
