@@ -335,9 +335,9 @@ less than 0.03 V. Which of the new devices moves the switch gates in the
 zap was not separated by a run. Every 2 kV figure has at least
 1.2 V of margin to its row. Under stress 4 at 2 kV, CORE - SW sits 0.75 V
 under CORE - AVDD, where the two were equal with the 4000 um clamp; at
-4 kV, ss, 85 C it sits 1.01 V under it (3.38 against 4.39 V). The switch gates sit near AVDD
-in the unpowered macro; why they stay further under it at the lower peak
-was not examined in the waveforms.
+4 kV, ss, 85 C it sits 1.01 V under it (3.38 against 4.39 V). Under
+stress 4 the switch gates sit near AVDD in the unpowered macro; why they
+stay further under it at the lower peak was not examined in the waveforms.
 
 Oxide of the primary diodes
 ---------------------------
