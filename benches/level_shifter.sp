@@ -48,8 +48,8 @@ let overlap = mean(both_high)*120
 echo "gates_high_ns = $&overlap"
 
 op
-let sink = @n.xheld.xn1.nsg13_hv_nmos[ids]
-let source = @n.xheld.xp1.nsg13_hv_pmos[ids]
+let sink = @n.xheld.xsg13_hv_nmos_in_avss_a.nsg13_hv_nmos[ids]
+let source = @n.xheld.xsg13_hv_pmos_b_avdd_a.nsg13_hv_pmos[ids]
 let pulldown_ratio = sink/source
 echo "pulldown_ratio = $&pulldown_ratio"
 .endc

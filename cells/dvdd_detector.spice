@@ -12,6 +12,4 @@ xpu NOFF AVSS AVDD AVDD sg13_hv_pmos w=0.3u l=100u ad=0.1p as=0.1p pd=1.28u ps=1
 * NOFF within 1 mV of AVSS at ss, -40 C, DVDD 1.08 V
 xpd NOFF DVDD AVSS AVSS sg13_hv_nmos w=2u l=0.45u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
-* wire load of the line to thirteen shifters
-xwire NOFF AVSS cparasitic c=30f
 .ends dvdd_detector

@@ -26,7 +26,4 @@ xnsw SW B AVSS AVSS sg13_hv_nmos w=3u l=0.45u ad=1.02p as=1.02p pd=6.68u ps=6.68
 xpswb SWB A AVDD AVDD sg13_hv_pmos w=1u l=0.8u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xnswb SWB A AVSS AVSS sg13_hv_nmos w=3u l=0.45u ad=1.02p as=1.02p pd=6.68u ps=6.68u
 
-* wire loads
-xwa A AVSS cparasitic c=5f
-xwb B AVSS cparasitic c=5f
 .ends level_shifter
