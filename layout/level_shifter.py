@@ -93,7 +93,7 @@ class Device:
 
     def __init__(self, cell, x, y, size, head="top", drain_left=True, pmos=False, head_offset=0.45):
         width, length = size
-        self.cell, self.width, self.length = cell, width, length
+        self.cell = cell
         self.left, self.right = x, x + 2 * DIFFUSION + length
         self.bottom, self.top = y, y + width
         gate_left, gate_right = x + DIFFUSION, x + DIFFUSION + length
@@ -120,6 +120,7 @@ class Device:
         self.head = (self.head_x - 0.15, bar[0], self.head_x + 0.15, bar[1])
         rectangle(cell, METAL1, *self.head)
         via1(cell, self.head_x - 0.095, self.head_y - 0.095, self.head_x + 0.095, self.head_y + 0.095)
+        # the gate meets the active edge along its width, so pSD reaches 0.40 past it there (pSD.i1)
         if pmos:
             rectangle(cell, PSD, self.left - 0.18, self.bottom - 0.40, self.right + 0.18, self.top + 0.40)
 
