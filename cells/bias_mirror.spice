@@ -40,10 +40,14 @@ xb1 NB VBP AVDD AVDD sg13_hv_pmos w=5.8u l=4.7u ad=1.972p as=1.972p pd=12.28u ps
 * gm/ID 10 at tt, long for matching between the two
 xn0 NB NB AVSS AVSS sg13_hv_nmos w=11.7u l=2u ad=3.98p as=3.98p pd=24.08u ps=24.08u
 xn1 VBC NB AVSS AVSS sg13_hv_nmos w=11.7u l=2u ad=3.98p as=3.98p pd=24.08u ps=24.08u
-* VSG = cascode VSG + source VDSsat + 0.1 V at 7.84 uA
-xd VBC VBC AVDD AVDD sg13_hv_pmos w=5.6u l=4u ad=1.9p as=1.9p pd=11.88u ps=11.88u
+* VSG = cascode VSG + source VDSsat + 0.1 V at 7.84 uA. At 5.6 um, as first
+* sized from the tt tables, the unit kept only 60 mV above the model's own
+* VDSsat at ss, 3.0 V, -40 C, so the diode is 3.6 um wide.
+xd VBC VBC AVDD AVDD sg13_hv_pmos w=3.6u l=4u ad=1.224p as=1.224p pd=7.88u ps=7.88u   $ 0.16 V above VDSsat at ss, -40 C
 
-* wire loads
-xw0 VBC AVSS cparasitic c=200f
-xw1 SREF AVSS cparasitic c=20f
+* dummy units at both ends of the two unit rows, off
+xdummy0 AVDD AVDD AVDD AVDD sg13_hv_pmos w=5.8u l=4.7u ad=1.972p as=1.972p pd=12.28u ps=12.28u
+xdummy1 AVDD AVDD AVDD AVDD sg13_hv_pmos w=5.8u l=4.7u ad=1.972p as=1.972p pd=12.28u ps=12.28u
+xdummy2 AVDD AVDD AVDD AVDD sg13_hv_pmos w=5.8u l=4.7u ad=1.972p as=1.972p pd=12.28u ps=12.28u
+xdummy3 AVDD AVDD AVDD AVDD sg13_hv_pmos w=5.8u l=4.7u ad=1.972p as=1.972p pd=12.28u ps=12.28u
 .ends bias_mirror
