@@ -135,8 +135,8 @@ def unit_cell(name, tied):
     return cell
 
 
-class Router:
-    """Metal3 verticals from each terminal to its Metal4 bus, checked for overlaps."""
+class Buses:
+    """Metal4 buses below the unit rows, each terminal reaching its bus on a Metal3 line."""
 
     def __init__(self, cell):
         self.cell = cell
@@ -147,7 +147,7 @@ class Router:
         low = BUS_BOTTOM + BUSES.index(net) * BUS_PITCH
         return low, low + (BUS_WIDTH + 0.2 if net == "AVDD" else BUS_WIDTH)
 
-    def vertical(self, net, x0, x1, y0, y1=None):
+    def line(self, net, x0, x1, y0, y1=None):
         """Metal3 from y0 to y1, or to the bus of net, with Via3 onto the bus."""
         low, high = self.bus_y(net)
         if y1 is None:
@@ -162,7 +162,7 @@ class Router:
         self.lines.append((net, x0, x1, y0, y1))
         self.taps[net].append((x0, x1))
 
-    def draw_buses(self):
+    def draw(self):
         for net in BUSES:
             low, high = self.bus_y(net)
             spans = self.taps[net]
@@ -238,22 +238,22 @@ class Row:
     def top(self):
         return self.base + self.finger + 2.3
 
-    def source(self, router, net, x0, x1):
+    def source(self, buses, net, x0, x1):
         """Source bus, widened to x0 .. x1 if needed, up to the net's bus."""
         self.box(METAL2, min(x0 - self.x, 0), -1.8, max(x1 - self.x, self.width), -0.3)
         via(self.cell, 2, x0, self.base - 1.8, x1, self.base - 0.3)
-        router.vertical(net, x0, x1, self.base - 1.8)
+        buses.line(net, x0, x1, self.base - 1.8)
 
-    def drain(self, router, net, x0, x1):
+    def drain(self, buses, net, x0, x1):
         via(self.cell, 2, x0, self.base + self.finger + 0.3, x1, self.top)
-        router.vertical(net, x0, x1, self.base + self.finger + 0.3)
+        buses.line(net, x0, x1, self.base + self.finger + 0.3)
 
-    def gate(self, router, net, x0, x1):
+    def gate(self, buses, net, x0, x1):
         """Gate line on Metal1 out to a stack at x0 .. x1, up to the net's bus."""
         w = self.finger
         self.box(METAL1, min(x0 - self.x, SD), w + 0.2, max(x1 - self.x, self.width - SD), w + 0.46)
         stack(self.cell, 1, 3, x0, self.base + w - 0.1, x1, self.base + w + 0.76)
-        router.vertical(net, x0, x1, self.base + w - 0.1)
+        buses.line(net, x0, x1, self.base + w - 0.1)
 
     def diode(self):
         """Gate tied to the drain bus."""
@@ -323,7 +323,7 @@ def draw():
     source = unit_cell("unit", tied=False)
     dummy = unit_cell("unit_dummy", tied=True)
     library.add(source, dummy)
-    router = Router(top)
+    buses = Buses(top)
 
     # unit rows
     columns = len(UNIT_ROWS[0].split())
@@ -372,21 +372,20 @@ def draw():
     # top row go on up to the rppd and the capacitor
     rppd_y = rail_top + 4.5
     cap_y = rppd_y + 5.0
+    reach = {1: rppd_y + 1.0, 3: cap_y + 14.0}
     for key, tops in tracks.items():
-        column, net = key[0], key[1]
-        if len(key) == 3:
-            x0 = unit_x(column) + ACTIVE_X / 2 - 0.3
-            reach = {"GATE": rppd_y + 1.0, "VBP": cap_y + 14.0}
-            up = reach[net] if column == 1 or net == "VBP" else max(tops)
-            router.vertical(net, x0, x0 + 0.6, up)
-        else:
+        column, net = key[:2]
+        if len(key) == 2:
             x0 = unit_x(column) + ACTIVE_X + 1.4
-            router.vertical(net, x0, x0 + 0.3, max(tops))
+            buses.line(net, x0, x0 + 0.3, max(tops))
+        else:
+            x0 = unit_x(column) + ACTIVE_X / 2 - 0.3
+            buses.line(net, x0, x0 + 0.6, reach.get(column, max(tops)))
 
     # AVDD spines on both sides
     spine_top = rppd_y - 2.0
     for x0 in (left + 2.0, right - 3.0):
-        router.vertical("AVDD", x0, x0 + 1.0, spine_top)
+        buses.line("AVDD", x0, x0 + 1.0, spine_top)
         for row in range(len(UNIT_ROWS)):
             via(top, 2, x0, unit_y(row) - 1.6, x0 + 1.0, unit_y(row) - 0.8)
 
@@ -438,21 +437,21 @@ def draw():
     for row, net_source, net_drain, net_gate in ((shunt, "AVSS", "IREF", "PD"), (switch, "GATE", "IREF", "PD"),
                                                  (pull_gate, "AVDD", "GATE", "PDB"),
                                                  (pull_bias, "AVDD", "VBP", "PDB")):
-        row.source(router, net_source, row.x - 1.6, row.x - 0.8)
-        row.drain(router, net_drain, row.x, row.x + row.width)
-        row.gate(router, net_gate, row.x + row.width + 0.4, row.x + row.width + 1.2)
+        row.source(buses, net_source, row.x - 1.6, row.x - 0.8)
+        row.drain(buses, net_drain, row.x, row.x + row.width)
+        row.gate(buses, net_gate, row.x + row.width + 0.4, row.x + row.width + 1.2)
 
     diode.diode()
-    diode.source(router, "AVDD", diode.x - 1.6, diode.x - 0.8)
-    diode.drain(router, "VBC", diode.x + 1.0, diode.x + 3.0)
+    diode.source(buses, "AVDD", diode.x - 1.6, diode.x - 0.8)
+    diode.drain(buses, "VBC", diode.x + 1.0, diode.x + 3.0)
 
-    cascode.gate(router, "VBC", cascode.x - 1.2, cascode.x - 0.4)
-    cascode.source(router, "SREF", cascode.x + 0.4, cascode.x + 1.2)
-    cascode.drain(router, "GATE", cascode.x + 4.5, cascode.x + 7.0)
+    cascode.gate(buses, "VBC", cascode.x - 1.2, cascode.x - 0.4)
+    cascode.source(buses, "SREF", cascode.x + 0.4, cascode.x + 1.2)
+    cascode.drain(buses, "GATE", cascode.x + 4.5, cascode.x + 7.0)
     tap_x = cascode.x + cascode.width + 0.6
     cascode.box(METAL1, 0, -1.55, cascode.width + 1.4, -0.55)
     stack(top, 1, 3, tap_x, cascode.base - 1.55, tap_x + 0.8, cascode.base - 0.55)
-    router.vertical("AVDD", tap_x, tap_x + 0.8, cascode.base - 1.55)
+    buses.line("AVDD", tap_x, tap_x + 0.8, cascode.base - 1.55)
 
     # matched NMOS pair side by side in its own p-tap ring
     pair_base = band_top - 2.3 - 11.7
@@ -460,8 +459,8 @@ def draw():
     second = Row(top, 30.5 + first.width + 1.5, pair_base, 1, 11.7, 2.0, pmos=False)
     first.diode()
     rectangle(top, METAL1, first.x + first.width, pair_base + 11.9, second.x + SD, pair_base + 12.16)
-    first.drain(router, "NB", first.x, first.x + first.width)
-    second.drain(router, "VBC", second.x, second.x + second.width)
+    first.drain(buses, "NB", first.x, first.x + first.width)
+    second.drain(buses, "VBC", second.x, second.x + second.width)
     ring = (first.x - 2.0, pair_base - 3.4, second.x + second.width + 2.0, band_top + 1.0)
     inner = (ring[0] + 0.6, ring[1] + 0.6, ring[2] - 0.6, ring[3] - 0.6)
     for x0, y0, x1, y1 in ((ring[0], ring[1], ring[2], inner[1]), (ring[0], inner[3], ring[2], ring[3]),
@@ -474,12 +473,12 @@ def draw():
     for x0, x1 in ((ring[0], inner[0]), (inner[2], ring[2])):
         via(top, 1, x0, pair_base - 1.8, x1, pair_base - 0.3)
     stack(top, 1, 3, ring[0], inner[3], ring[0] + 1.0, ring[3])
-    router.vertical("AVSS", ring[0], ring[0] + 1.0, inner[3])
+    buses.line("AVSS", ring[0], ring[0] + 1.0, inner[3])
 
     # thick oxide over every transistor of the band
     rectangle(top, THICK_OXIDE, 0.8, ring[1] - 0.7, cascode.well[2] + 2.2, band_top + 2.0)
 
-    router.draw_buses()
+    buses.draw()
 
     OUT.parent.mkdir(parents=True, exist_ok=True)
     library.write_gds(OUT)
