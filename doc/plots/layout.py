@@ -16,6 +16,7 @@ VIEWS = {
     "cascode_switches": ({(1, 0), (5, 0), (10, 0), (30, 0), (31, 0)}, (1000, 240), False),
     "level_shifter": ({(1, 0), (5, 0), (8, 0), (10, 0), (30, 0), (31, 0), (44, 0)}, (400, 600), True),
     "dvdd_detector": ({(1, 0), (5, 0), (8, 0), (10, 0), (31, 0)}, (800, 120), True),
+    "bias_mirror": ({(1, 0), (5, 0), (8, 0), (10, 0), (30, 0), (31, 0), (36, 0), (50, 0), (128, 0)}, (720, 800), True),
 }
 
 shown, (width, height), labels = VIEWS[cell]  # noqa: F821, cell comes from klayout -rd
