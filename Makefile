@@ -24,6 +24,9 @@ unit_array:
 # the drawn blocks, then the macro's floorplan with its bus table
 layout:
 	$(PYTHON) layout/unit_array.py
+	$(PYTHON) layout/bias_mirror.py
+	$(PYTHON) layout/cascode_switches.py
+	$(PYTHON) layout/level_shifter.py
 	$(PYTHON) layout/pad_network.py
 	$(PYTHON) layout/esd_clamp.py
 	$(MAKE) -s floorplan
@@ -40,13 +43,17 @@ drc-macro: layout
 	$(PYTHON_EXE) $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py --path=build/gds/jundac.gds \
 		--topcell=jundac --run_dir=$(DRC_MACRO) --mp=1 --no_density
 
-# Magic's netlists of the ESD blocks with their parallel fingers merged, which
-# every bench simulates (extracted = ... in their configurations)
+# Magic's netlists of the drawn blocks but the array, with their parallel
+# fingers merged, which every bench simulates (extracted = ... in their
+# configurations)
+merge = $(PYTHON) tools/merge_fingers.py build/extracted/$(1).spice build/extracted/$(1).merged.spice
 extract: layout
-	signoff extract -D extraction= signoff/pad_network.toml pad_network
-	$(PYTHON) tools/merge_fingers.py build/extracted/pad_network.spice build/extracted/pad_network.merged.spice
-	signoff extract -D extraction= signoff/esd_clamp.toml esd_clamp
-	$(PYTHON) tools/merge_fingers.py build/extracted/esd_clamp.spice build/extracted/esd_clamp.merged.spice
+	signoff extract -D extraction= signoff/bias_mirror.toml bias_mirror && $(call merge,bias_mirror)
+	signoff extract -D extraction= signoff/cascode_switches.toml cascode_switches && $(call merge,cascode_switches)
+	signoff extract -D shifter_extraction= -D detector_extraction= signoff/level_shifter.toml level_shifter dvdd_detector
+	$(call merge,level_shifter) && $(call merge,dvdd_detector)
+	signoff extract -D extraction= signoff/pad_network.toml pad_network && $(call merge,pad_network)
+	signoff extract -D extraction= signoff/esd_clamp.toml esd_clamp && $(call merge,esd_clamp)
 
 model:
 	mkdir -p build/model
@@ -69,7 +76,7 @@ POWERDOWN_CORNER = ff
 HBM_CONDITIONS = --corner ss --at hbm_kv=4 --at temp=85
 
 plots: layout
-	for cell in unit_array pad_network esd_clamp; do klayout -zz -rd cell=$$cell -r doc/plots/layout.py || exit 1; done
+	for cell in unit_array bias_mirror cascode_switches level_shifter dvdd_detector pad_network esd_clamp; do klayout -zz -rd cell=$$cell -r doc/plots/layout.py || exit 1; done
 	$(PYTHON) doc/plots/jundac.py
 	$(PLOT_PYTHON) doc/plots/tlp.py --runs build/signoff --out doc/plots/tlp.png
 	mkdir -p $(PLOTS)
@@ -112,7 +119,7 @@ test: logic
 # Every configuration runs whole, and any one failing fails the target. Eight
 # linearity runs (ss, two-vertex ramps) took 98 s at -j 8 against 162 s at
 # -j 4 on 8 cores, so the run takes every core.
-CONFIGURATIONS = unit_array pad_network esd_clamp jundac
+CONFIGURATIONS = unit_array bias_mirror cascode_switches level_shifter pad_network esd_clamp jundac
 SIGNOFF_JOBS ?= $(shell nproc)
 signoff: logic extract
 	status=0; \

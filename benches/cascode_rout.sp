@@ -18,7 +18,7 @@ xrc gate vbc sref avdd sg13_hv_pmos w=4.5u l=0.5u m=8 ad=1.53p as=1.53p pd=9.68u
 
 * vbc from the bias mirror's diode at its branch current
 ivbc vbc 0 7.84u
-xd vbc vbc avdd avdd sg13_hv_pmos w=5.6u l=4u ad=1.9p as=1.9p pd=11.88u ps=11.88u
+xd vbc vbc avdd avdd sg13_hv_pmos w=3.6u l=4u ad=1.224p as=1.224p pd=7.88u ps=7.88u
 
 * group 0, 32 array units, one instance each
 xu0 s0 gate avdd avdd sg13_hv_pmos w=5.8u l=4.7u ad=1.972p as=1.972p pd=12.28u ps=12.28u

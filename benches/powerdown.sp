@@ -62,15 +62,16 @@ cload PAD 0 10p
 
 .control
 set num_threads=1
+* devices by their merged names in the extractions (tools/merge_fingers.py)
 save i(vload) i(vavdd) i(vdvdd) v(iref) v(en) v(dvdd)
-save @r.xdut.xbusvpd.r1[i] @n.xdut.xdetect.xpu.nsg13_hv_pmos[ids]
+save @r.xdut.xbusvpd.r1[i] @n.xdut.xdetect.xsg13_hv_pmos_avss_avdd_noff.nsg13_hv_pmos[ids]
 save @n.xdut.xclamp.xsg13_hv_nmos_gate_avdd_avss.nsg13_hv_nmos[ids]
 foreach k 0 1 2 3 4 5 6 7 8 9 10 11 en
-  foreach device xp1 xp2 xpsw xpswb
+  foreach device xsg13_hv_pmos_b_avdd_a xsg13_hv_pmos_a_avdd_b xsg13_hv_pmos_b_avdd_sw xsg13_hv_pmos_a_avdd_swb
     save @n.xdut.xshift{$k}.{$device}.nsg13_hv_pmos[ids]
   end
 end
-foreach device xr0 xr1 xr2 xr3 xr4 xr5 xr6 xr7 xb0 xb1 xd
+foreach device xsg13_hv_pmos_gate_avdd_sref xsg13_hv_pmos_vbp_avdd_nb xsg13_hv_pmos_vbc_avdd_vbc
   save @n.xdut.xbias.{$device}.nsg13_hv_pmos[ids]
 end
 tran 2n 26u 0 20n
@@ -88,17 +89,17 @@ meas tran idvdd avg i(vdvdd) from=18u to=22u
 meas tran ipad avg i(vload) from=18u to=22u
 meas tran viref avg v(iref) from=18u to=22u
 meas tran ipadnet avg @r.xdut.xbusvpd.r1[i] from=18u to=22u
-meas tran idetector avg @n.xdut.xdetect.xpu.nsg13_hv_pmos[ids] from=18u to=22u
+meas tran idetector avg @n.xdut.xdetect.xsg13_hv_pmos_avss_avdd_noff.nsg13_hv_pmos[ids] from=18u to=22u
 meas tran iclamp avg @n.xdut.xclamp.xsg13_hv_nmos_gate_avdd_avss.nsg13_hv_nmos[ids] from=18u to=22u
 let shifters = 0
 foreach k 0 1 2 3 4 5 6 7 8 9 10 11 en
-  foreach device xp1 xp2 xpsw xpswb
+  foreach device xsg13_hv_pmos_b_avdd_a xsg13_hv_pmos_a_avdd_b xsg13_hv_pmos_b_avdd_sw xsg13_hv_pmos_a_avdd_swb
     meas tran ithis avg @n.xdut.xshift{$k}.{$device}.nsg13_hv_pmos[ids] from=18u to=22u
     let shifters = shifters + abs(ithis)
   end
 end
 let bias = 0
-foreach device xr0 xr1 xr2 xr3 xr4 xr5 xr6 xr7 xb0 xb1 xd
+foreach device xsg13_hv_pmos_gate_avdd_sref xsg13_hv_pmos_vbp_avdd_nb xsg13_hv_pmos_vbc_avdd_vbc
   meas tran ithis avg @n.xdut.xbias.{$device}.nsg13_hv_pmos[ids] from=18u to=22u
   let bias = bias + abs(ithis)
 end
