@@ -1,6 +1,6 @@
 PYTHON ?= build/venv/bin/python
 
-.PHONY: all setup logic flow sizing unit_array layout floorplan drc-macro extract model plots datasheet datasheet-check worst-split test signoff crossings clean
+.PHONY: all setup logic flow sizing unit_array layout floorplan drc-macro extract $(addprefix extract-,$(EXTRACTED)) model plots datasheet datasheet-check worst-split test signoff crossings clean
 
 all: logic flow sizing extract model
 
@@ -47,13 +47,26 @@ drc-macro: layout
 # fingers merged, which every bench simulates (extracted = ... in their
 # configurations)
 merge = $(PYTHON) tools/merge_fingers.py build/extracted/$(1).spice build/extracted/$(1).merged.spice
+extract_bias_mirror = signoff extract -D extraction= signoff/bias_mirror.toml bias_mirror && $(call merge,bias_mirror)
+extract_cascode_switches = signoff extract -D extraction= signoff/cascode_switches.toml cascode_switches && \
+	$(call merge,cascode_switches)
+extract_level_shifter = signoff extract -D shifter_extraction= -D detector_extraction= signoff/level_shifter.toml \
+	level_shifter dvdd_detector && $(call merge,level_shifter) && $(call merge,dvdd_detector)
+extract_pad_network = signoff extract -D extraction= signoff/pad_network.toml pad_network && $(call merge,pad_network)
+extract_esd_clamp = signoff extract -D extraction= signoff/esd_clamp.toml esd_clamp && $(call merge,esd_clamp)
+EXTRACTED = bias_mirror cascode_switches level_shifter pad_network esd_clamp
+
 extract: layout
-	signoff extract -D extraction= signoff/bias_mirror.toml bias_mirror && $(call merge,bias_mirror)
-	signoff extract -D extraction= signoff/cascode_switches.toml cascode_switches && $(call merge,cascode_switches)
-	signoff extract -D shifter_extraction= -D detector_extraction= signoff/level_shifter.toml level_shifter dvdd_detector
-	$(call merge,level_shifter) && $(call merge,dvdd_detector)
-	signoff extract -D extraction= signoff/pad_network.toml pad_network && $(call merge,pad_network)
-	signoff extract -D extraction= signoff/esd_clamp.toml esd_clamp && $(call merge,esd_clamp)
+	$(extract_bias_mirror)
+	$(extract_cascode_switches)
+	$(extract_level_shifter)
+	$(extract_pad_network)
+	$(extract_esd_clamp)
+
+# one block drawn and extracted again, for the planted faults
+$(addprefix extract-,$(EXTRACTED)): extract-%:
+	$(PYTHON) layout/$*.py
+	$(extract_$*)
 
 model:
 	mkdir -p build/model
@@ -118,12 +131,22 @@ test: logic
 
 # Every configuration runs whole, and any one failing fails the target. Eight
 # linearity runs (ss, two-vertex ramps) took 98 s at -j 8 against 162 s at
-# -j 4 on 8 cores, so the run takes every core.
-CONFIGURATIONS = unit_array bias_mirror cascode_switches level_shifter pad_network esd_clamp jundac
+# -j 4 on 8 cores, so the DAC's run takes every core. The six blocks' runs
+# are short and go one after another on one more job beside it, with their
+# logs printed after the DAC's.
+BLOCKS = unit_array bias_mirror cascode_switches level_shifter pad_network esd_clamp
 SIGNOFF_JOBS ?= $(shell nproc)
+SIGNOFF_LOGS = build/signoff-logs
 signoff: logic extract
+	rm -rf $(SIGNOFF_LOGS) && mkdir -p $(SIGNOFF_LOGS)
 	status=0; \
-	for name in $(CONFIGURATIONS); do signoff run signoff/$$name.toml -j $(SIGNOFF_JOBS) || status=1; done; \
+	for name in $(BLOCKS); do \
+		signoff run signoff/$$name.toml -j 1 > $(SIGNOFF_LOGS)/$$name.log 2>&1 || echo $$name >> $(SIGNOFF_LOGS)/failed; \
+	done & blocks=$$!; \
+	signoff run signoff/jundac.toml -j $(SIGNOFF_JOBS) || status=1; \
+	wait $$blocks; \
+	for name in $(BLOCKS); do cat $(SIGNOFF_LOGS)/$$name.log; done; \
+	[ ! -e $(SIGNOFF_LOGS)/failed ] || status=1; \
 	exit $$status
 
 # crossings of the ranges that the locked corners leave out, outside CI

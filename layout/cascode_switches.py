@@ -94,7 +94,7 @@ class Row:
     given direction (1 up, -1 down) towards its gate line and drain bus.
     """
 
-    def __init__(self, cell, x, edge, direction, fingers, size, source_bus, drain_bus):
+    def __init__(self, cell, x, edge, direction, fingers, size, source_bus, drain_bus, ends=False):
         finger, length = size
         self.cell, self.x, self.edge, self.direction, self.finger = cell, x, edge, direction, finger
         self.pitch = length + SD
@@ -105,13 +105,23 @@ class Row:
         self.box(PSD, -0.18, -0.4, self.width + 0.18, w + 0.4)
         for i in range(fingers + 1):
             centre = i * self.pitch + SD / 2
-            contacts(cell, *self.place(centre - 0.08, 0.07, centre + 0.08, w - 0.07))
-            self.box(METAL1, centre - STRIP / 2, 0.02, centre + STRIP / 2, w - 0.02)
-            cuts(cell, VIA1, *self.place(centre - 0.095, 0.07, centre + 0.095, w - 0.07), 0.19, 0.22, 0.0)
-            if i % 2 == 0:
-                self.box(METAL2, centre - RAIL / 2, -source_bus[1], centre + RAIL / 2, w)
+            # Metal2 reaches each strip at its bus end only, and a switch row
+            # takes its contacts there too. Source and drain strips side by
+            # side over the whole finger coupled 0.42 fF a unit from C to
+            # CORE, and the C nodes' rise at wake-up reached the pad.
+            source = i % 2 == 0
+            low, high = (0.07, 0.45) if source else (w - 0.45, w - 0.07)
+            if ends:
+                contacts(cell, *self.place(centre - 0.08, low, centre + 0.08, high))
+                self.box(METAL1, centre - STRIP / 2, low - 0.05, centre + STRIP / 2, high + 0.05)
             else:
-                self.box(METAL2, centre - RAIL / 2, 0, centre + RAIL / 2, w + drain_bus[1])
+                contacts(cell, *self.place(centre - 0.08, 0.07, centre + 0.08, w - 0.07))
+                self.box(METAL1, centre - STRIP / 2, 0.02, centre + STRIP / 2, w - 0.02)
+            cuts(cell, VIA1, *self.place(centre - 0.095, low, centre + 0.095, high), 0.19, 0.22, 0.0)
+            if source:
+                self.box(METAL2, centre - RAIL / 2, -source_bus[1], centre + RAIL / 2, 0.5)
+            else:
+                self.box(METAL2, centre - RAIL / 2, w - 0.5, centre + RAIL / 2, w + drain_bus[1])
 
         # gates and their bar
         for g in range(fingers):
@@ -185,7 +195,8 @@ def draw():
             row_width = count * (size[1] + SD) + SD
             offset = snap((right - left - row_width) / 2, 0.01)
             edge, direction = edges[name]
-            rows[name] = Row(top, left + offset, edge, direction, count, size, buses[name], drain)
+            rows[name] = Row(top, left + offset, edge, direction, count, size, buses[name], drain,
+                             ends=size == SWITCH)
             first_rows.setdefault(name, rows[name])
 
         # buses across the column: S between the cascode rows, C everywhere else
