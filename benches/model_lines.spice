@@ -325,7 +325,10 @@ bb3 ST10 0 v = (v(GROUP) < 0.5 ? binary(v(STEP),3) : alone(v(GROUP),10))*dvdd
 bb4 ST11 0 v = (v(GROUP) < 0.5 ? binary(v(STEP),4) : alone(v(GROUP),11))*dvdd
 bcode CODE 0 v = (32*(v(ST0) + v(ST1) + v(ST2) + v(ST3) + v(ST4) + v(ST5) + v(ST6)) + v(ST7) + 2*v(ST8) + 4*v(ST9) + 8*v(ST10) + 16*v(ST11))/dvdd
 
-* lines at DVDD through 1 kohm
+* lines at DVDD through 1 kohm into 10 fF of wire
+* Without the wire's capacitance the 1 kohm and the shifter's gate leave a
+* node of picoseconds, and at ss, sample 2 the step control hunted it down
+* to 1e-18 s at the carry into code 224.
 rs0 ST0 SEL0 1k
 rs1 ST1 SEL1 1k
 rs2 ST2 SEL2 1k
@@ -338,3 +341,15 @@ rs8 ST8 SEL8 1k
 rs9 ST9 SEL9 1k
 rs10 ST10 SEL10 1k
 rs11 ST11 SEL11 1k
+cs0 SEL0 0 10f
+cs1 SEL1 0 10f
+cs2 SEL2 0 10f
+cs3 SEL3 0 10f
+cs4 SEL4 0 10f
+cs5 SEL5 0 10f
+cs6 SEL6 0 10f
+cs7 SEL7 0 10f
+cs8 SEL8 0 10f
+cs9 SEL9 0 10f
+cs10 SEL10 0 10f
+cs11 SEL11 0 10f
