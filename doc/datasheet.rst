@@ -81,10 +81,9 @@ Electrical characteristics
 --------------------------
 
 Every figure below comes from one run of ``signoff run
-signoff/jundac.toml`` on commit 0476785 (4 jobs on 8 cores, logs in
+signoff/jundac.toml`` on commit b03303b (8 jobs on 8 cores, logs in
 build/signoff/jundac), generated into ``datasheet_figures.rst`` by ``make
-datasheet``; the clean-clone CI run of commit 93d9b27 gave the same
-figures. CI runs the same
+datasheet``. CI runs the same
 configuration and fails when ``make datasheet-check`` finds that its figures
 differ from the committed ones. The corners are tt (3.3 V, DVDD 1.2 V,
 27 C), ss (3.0 V, DVDD 1.08 V, -40 C, wcs passives) and ff (3.6 V,
@@ -92,14 +91,15 @@ DVDD 1.32 V, 85 C, bcs passives), unless a row sets its own supply or
 temperature. Rows with samples take the worst of that many fixed-seed
 mismatch samples at every corner.
 
-Each DAC bench simulates the drawn blocks from their layouts: the Magic
+Each DAC bench simulates all six blocks from their layouts: the Magic
 extraction of the unit array (capacitance only), and Magic's netlists of the
-pad network and the clamp with identical parallel fingers merged
-(``make extract``). The bias mirror, the cascode switches and the level
-shifters are simulated from their schematics, with the supply and pad buses
-of the floorplan as the kit's Rparasitic. The tables call this "extracted
-blocks". The clamp benches hold the extracted clamp alone, and the level
-shifter bench its schematic. The model bench compares the fitted
+bias mirror, the cascode switches, the level shifters with the DVDD-absent
+detector, the pad network and the clamp, each with identical parallel
+fingers merged (``make extract``). The supply and pad buses of the floorplan
+are the kit's Rparasitic, and the wires between blocks, which are drawn with
+the macro, carry no load yet beyond the pad's and DVDD's 200 fF. The tables
+call this "extracted blocks". The clamp benches hold the extracted clamp
+alone, and the level shifter bench the extracted shifter. The model bench compares the fitted
 Verilog-A model with the transistors of the same instance and sample, and
 the spectrum bench clocks the fitted model. The flow bench times the routed
 logic, and the logic bench runs the RTL. A row marked stretch is printed and

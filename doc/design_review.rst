@@ -393,7 +393,9 @@ Power-down mode and macro assembly plan
 The power-down mode and the plan for drawing the whole macro were reviewed
 by reading and arithmetic after a clean-clone run of the drawn discharge
 path. Findings 38 to 40 concern the macro, which is drawn after the
-power-down mode.
+power-down mode. Findings 38 and 40 are closed by the drawn bias mirror,
+cascode switches and level shifters; finding 39 belongs to the macro's
+assembly.
 
 .. list-table::
    :header-rows: 1
@@ -425,9 +427,12 @@ power-down mode.
      - cascode_switches and level_shifter are signed off on merged
        extractions like the ESD blocks. The unit array stays one device a
        unit.
-     - README CPU table of the clean-clone run once those blocks are drawn.
-       Belongs to the macro work.
-     - no
+     - ``make extract`` merges the 765 switch and cascode fingers into 36
+       devices, the block is signed off on that netlist
+       (``signoff/cascode_switches.toml``), and every DAC bench simulates it.
+       The README's CPU table of the clean-clone run gives the DAC benches'
+       times on the six extracted blocks.
+     - yes
    * - 39
      - The flow could place sel[6] on the analog top's SEL7 pin and sel[7]
        on SEL6 with every row met, because the benches join the lines by
@@ -444,5 +449,9 @@ power-down mode.
        group current by KCL and cannot fail.
      - major
      - The row feeds the group from 32 kit unit devices on a biased VBP.
-     - cascode_switches configuration. Belongs to the macro work.
-     - no
+     - Row ``cascode_rout`` of ``signoff/cascode_switches.toml`` at ss, fed
+       from 32 unit devices on a VBP from a diode-connected reference. The
+       planted fault cascode_gate (group 0's cascode gates on CORE) must fail
+       it, and reads 1.76 Mohm against 3025 Mohm
+       (doc/failures/cascode_switches_triode_fault.rst).
+     - yes
