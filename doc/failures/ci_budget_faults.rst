@@ -20,9 +20,16 @@ Cause
    while the decoder, shifter and IREF switch faults end within 3 minutes
    and leave their cores idle.
 
-Not fixed yet
-   The model bench's run would have to fall to about 130 s to bring the
-   faults under 11 minutes. Shortening the power-down transients saves
-   about 17 s a run; the rest is the staircase of 256 settled codes that the
-   linearity bench shares (doc/failures/linearity_sweep.rst). The item stays
-   in signoff/pending as ``ci_budget``.
+Attempts
+   With the shifter drawn, its planted fault runs in
+   ``signoff/level_shifter.toml`` on the same bench and row, so the DAC's
+   configuration has four faults and each gets two cores. The six block
+   configurations run beside the DAC's on one more job, and each fault
+   draws and extracts only the block that it patches. The clean-clone run
+   of e767a97, with every DAC bench on six extracted blocks, took 40.5
+   minutes: 1,753 s of spec and 550 s of faults, the two model-bench faults
+   taking 547 and 548 s. That meets the 42 minutes of the drawn core and
+   misses the 40 minutes by 0.5 minutes, so the item stays in
+   signoff/pending as ``ci_budget``. The rest is the model bench's staircase
+   of 256 settled codes, which the linearity bench shares
+   (doc/failures/linearity_sweep.rst).

@@ -145,46 +145,53 @@ bias is driven from IREF), so no stability or start-up row applies.
 
 ### CPU time
 
-Times of the clean-clone `.ci/run` of commit 93d9b27 (8 cores, empty HOME),
-which took 43.9 minutes and 231 CPU-minutes in all: setup, build and tests
-in 2.3 minutes, the three block configurations in 1.3 minutes, and `signoff
-run signoff/jundac.toml -j 8` with 1,504 s of spec and 914 s of faults. Each
-run's time is read from its folder in build/signoff/jundac/spec or
-build/signoff/jundac/faults (the first file of the run to the last).
+Times of the clean-clone `.ci/run` of commit e767a97 (8 cores, empty HOME),
+which took 40.5 minutes and 263 CPU-minutes in all, with every DAC bench on
+six extracted blocks. `signoff run signoff/jundac.toml -j 8` took 1,753 s of
+spec and 550 s of faults, and the six block configurations ran beside it on
+one more job (`make signoff`). Each run's time is read from its folder in
+build/signoff/jundac/spec or build/signoff/jundac/faults (the first file of
+the run to the last).
 
 | Bench | Runs | Summed run time, eight at once (s) |
 |---|---|---|
-| linearity | 60 | 7,829 |
-| model | 5 | 844 |
-| matrix | 36 | 619 |
-| hbm | 12 | 585 |
-| function | 3 | 539 |
-| spectrum | 3 | 434 |
-| powerdown | 9 | 339 |
-| sequencing | 6 | 131 |
-| settling | 3 | 127 |
-| leakage | 3 | 86 |
-| power | 1 | 36 |
-| level_shifter, clamp_idle, clamp_powerup, bias_filter, flow, logic | 17 | 18 |
+| linearity | 60 | 9,773 |
+| model | 5 | 964 |
+| matrix | 36 | 592 |
+| hbm | 12 | 529 |
+| function | 3 | 520 |
+| spectrum | 3 | 509 |
+| powerdown | 9 | 312 |
+| settling | 3 | 164 |
+| sequencing | 6 | 136 |
+| leakage | 3 | 102 |
+| power | 1 | 45 |
+| level_shifter, clamp_idle, clamp_powerup, bias_filter, flow, logic | 17 | 19 |
 
-| Fault (one core each) | Runs | Wall time (s) |
+| Fault (two cores each) | Runs | Wall time (s) |
 |---|---|---|
-| bias_reference (model bench) | 5 | 911 |
-| model_fit (model bench) | 5 | 910 |
-| iref_switch (powerdown bench) | 6 | 162 |
-| decoder_ge (logic) | 1 | 11 |
-| shifter_pulldown (level_shifter) | 6 | 6 |
+| bias_reference (model bench) | 5 | 547 |
+| model_fit (model bench) | 5 | 548 |
+| iref_switch (powerdown bench) | 6 | 118 |
+| decoder_ge (logic) | 1 | 12 |
 
-The run is 3.9 minutes over the 40-minute budget, and the item stays in
-signoff/pending (`ci_budget`): signoff gives each of the five faults one of
-the eight cores, so the two faults on the model bench run their five
-samples one after another (doc/failures/ci_budget_faults.rst). A linearity
-run takes about 130 s with eight at once. Eight runs at once slow each other
-by about 1.4 (98 s each at `-j 8` against 71 s alone, measured with the
-earlier two-vertex ramps), so on a 2-core machine the 231 CPU-minutes would
-shrink to about 165, and `.ci/run` is expected to take about 85 minutes
-there; this was estimated, not run. The linearity run's own budget of 30 s
-is still missed (signoff/pending).
+| Block configuration (one job, beside the DAC's run) | Spec (s) | Fault (s) |
+|---|---|---|
+| unit_array | 67 | 6 |
+| bias_mirror | 18 | 6 |
+| cascode_switches | 6 | 8 |
+| level_shifter | 21 | 11 |
+| pad_network | 57 | none |
+| esd_clamp | 59 | 34 |
+
+The shifter's planted fault now runs in the shifter's own configuration, so
+the DAC's four faults get two cores each and its faults took 550 s against
+914 s. The run meets the 42-minute budget and misses the 40-minute budget of
+the power-down step by 0.5 minutes (signoff/pending, `ci_budget`). Eight
+linearity runs at once slow each other by about 1.4, so on a 2-core machine
+the 263 CPU-minutes would shrink to about 190 and `.ci/run` is expected to
+take about 95 minutes; this was estimated, not run. The linearity run's own
+budget of 30 s is still missed (signoff/pending).
 
 ## Bias mirror, cascode switches and level shifters
 
