@@ -18,5 +18,6 @@ Cause
 Fix
    xd is 3.6 um wide at the same length. The margin is now 0.161 V at ss
    (V_SD 0.448 V), 0.186 V at tt and 0.210 V at ff, and the replica current
-   stays at 3.9215 uA at tt. The unit's V_SD at ss stays inside the 0.6 V that the
+   stays at 3.9215 uA at tt (``signoff run signoff/bias_mirror.toml`` on
+   commit d43d937, merged extraction). The unit's V_SD at ss stays inside the 0.6 V that the
    headroom budget gives the source.

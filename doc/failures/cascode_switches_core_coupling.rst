@@ -26,5 +26,5 @@ Fix
    was tried first: at 1.2 um of pitch the coupling only fell to 8.7 fF, and
    the wider columns broke the Metal3 spacing between neighbouring SW and SWB
    lines. The sequencing run with enable=1 now reads 0.086 uA at ss, 0.093
-   uA at tt and 0.111 uA at ff (signoff sim), and 0.107 uA at ss, 3.6 V,
-   85 C.
+   uA at tt and 0.111 uA at ff, and 0.107 uA at ss, 3.6 V, 85 C (signoff sim
+   of the sequencing bench on the tree of 27548e2, extracted blocks).

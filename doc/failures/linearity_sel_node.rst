@@ -18,7 +18,8 @@ Cause
 Fix
    benches/model_lines.spice, which the linearity and model benches share,
    loads each SEL pin with 10 fF, about the wire from the logic to a
-   shifter. The failing run then finished all 256 codes. The settled points
+   shifter. The failing run then finished all 256 codes (ngspice on the run
+   folder of the whole run, extracted blocks). The settled points
    are read at the end of each 1 us hold: at tt, sample 1 the 256 pad
    currents with and without the 10 fF differ by at most 0.75 pA, and the
    run's DNL (0.0397 LSB) and INL (0.0328 LSB) agree to four digits.
