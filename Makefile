@@ -1,6 +1,6 @@
 PYTHON ?= build/venv/bin/python
 
-.PHONY: all setup logic flow sizing unit_array layout floorplan drc-macro extract $(addprefix extract-,$(EXTRACTED)) model plots datasheet datasheet-check worst-split test signoff crossings clean
+.PHONY: all setup logic flow sizing unit_array layout floorplan drc-macro extract $(addprefix extract-,$(EXTRACTED)) model plots datasheet datasheet-check worst-split test signoff cputime crossings clean
 
 all: logic flow sizing extract model
 
@@ -128,6 +128,10 @@ worst-split:
 test: logic
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) -s -C rtl bench
+
+# run times of the last whole sign-off run, a bench or a fault a row
+cputime:
+	$(PYTHON) -m measure.cputime $(SIGNOFF_RUN) $(addprefix build/signoff/,$(BLOCKS))
 
 # Every configuration runs whole, and any one failing fails the target. Eight
 # linearity runs (ss, two-vertex ramps) took 98 s at -j 8 against 162 s at

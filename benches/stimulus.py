@@ -2,7 +2,8 @@
 
 Each bit gets its own PWL with 0.2 ns edges, so the solver sees every edge as a
 breakpoint.  Usage: python3 benches/stimulus.py TIME_NS:CODE ...
-The staircase of benches/model_lines.spice: python3 benches/stimulus.py --staircase 256 1000 2 8
+The staircase of benches/model_lines.spice: python3 benches/stimulus.py --staircase 256 1000 2 0.5,0.75
+The last argument lists the ramp's inner vertices as shares of the edge.
 """
 import sys
 
@@ -27,23 +28,25 @@ def bit_sources(events):
     return "\n".join(lines)
 
 
-def staircase(steps, hold_ns, edge_ns, segments):
-    # every vertex is a breakpoint, so a ramp in segments keeps the time step short
+def staircase(steps, hold_ns, edge_ns, inner):
+    # every vertex is a breakpoint that restarts the time step small
+    shares = [0.0, *inner, 1.0]
     points = ["0 0"]
     for step in range(steps - 1):
         start = (step + 1) * hold_ns
-        for segment in range(segments + 1):
-            moment = start + edge_ns * segment / segments
+        for share in shares:
+            moment = start + edge_ns * share
             text = f"{moment:.0f}" if moment == round(moment) else f"{moment:.2f}"
-            points.append(f"{text}n {step + segment / segments:g}")
+            points.append(f"{text}n {step + share:g}")
     rows = [" ".join(points[k:k + 8]) for k in range(0, len(points), 8)]
     return "vstep STEP 0 dc 0 pwl(" + "\n+ ".join(rows) + ")"
 
 
 def main(argv):
     if argv[:1] == ["--staircase"]:
-        steps, hold_ns, edge_ns, segments = int(argv[1]), float(argv[2]), float(argv[3]), int(argv[4])
-        print(staircase(steps, hold_ns, edge_ns, segments))
+        steps, hold_ns, edge_ns = int(argv[1]), float(argv[2]), float(argv[3])
+        inner = [float(share) for share in argv[4].split(",")] if len(argv) > 4 else []
+        print(staircase(steps, hold_ns, edge_ns, inner))
         return 0
     events = []
     for item in argv:
