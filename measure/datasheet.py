@@ -49,6 +49,7 @@ SOURCES = {
     "sequencing": "extracted blocks",
     "powerdown": "extracted blocks",
     "model": "model and extracted blocks",
+    "fit": "model and extracted blocks",
     "spectrum": "model",
     "clamp_idle": "extracted clamp",
     "clamp_powerup": "extracted clamp",

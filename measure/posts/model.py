@@ -50,7 +50,7 @@ def split_table(transistor, model):
 def measure():
     folder = Path(environment("SIGNOFF_DIR"))
     header, netlist = environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST")
-    measured = dacmodel.characterise(folder, header, netlist, ROOT, powerdown=True)
+    measured = dacmodel.characterise(folder, header, netlist, ROOT, staircase=True, powerdown=True)
     model, model_powerdown = model_sweep(folder, measured.fit)
     powerdown = dacmodel.read_powerdown(folder / "model_powerdown.raw")
     (folder / "model_split.txt").write_text(split_table(measured.currents, model))
