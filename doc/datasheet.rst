@@ -99,9 +99,12 @@ fingers merged (``make extract``). The supply and pad buses of the floorplan
 are the kit's Rparasitic, and the wires between blocks, which are drawn with
 the macro, carry no load yet beyond the pad's and DVDD's 200 fF. The tables
 call this "extracted blocks". The clamp benches hold the extracted clamp
-alone, and the level shifter bench the extracted shifter. The model bench compares the fitted
-Verilog-A model with the transistors of the same instance and sample, and
-the spectrum bench clocks the fitted model. The flow bench times the routed
+alone, and the level shifter bench the extracted shifter. The fit bench
+characterises the transistors at held points, fits the Verilog-A model and
+compares the compiled model with them at the same points. The model bench
+adds the transistors' settled sweep of all 256 codes and compares the
+fitted model with it, for the same instance and sample, and the spectrum
+bench clocks the fitted model. The flow bench times the routed
 logic, and the logic bench runs the RTL. A row marked stretch is printed and
 gates nothing, and ``logic_power`` only records the flow's figure for the
 power goal.
@@ -111,7 +114,8 @@ power goal.
 Linearity split
 ---------------
 
-The model bench fits one model to each mismatch sample: the current and
+The model bench fits one model to each mismatch sample, as the fit bench
+does: the current and
 output conductance of each group from that group alone at two CORE voltages,
 the pad leakage from code 0 at three PAD voltages, and C_PAD and C_CORE
 from an AC run at code 128. Each term of the model can be switched off. The

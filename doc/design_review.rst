@@ -35,7 +35,8 @@ and the locked limits. Each finding below is kept with the run that covers it.
      - The model-moving fault is planted in a block that stays schematic:
        the bias reference with 7 units in place of 8.
      - ``[[fault]]`` bias_reference on the row ``model_fullscale`` (the
-       model's full-scale current at tt, 5 samples).
+       fitted model's full-scale current on the ``fit`` bench, tt,
+       5 samples).
      - yes
    * - 3
      - At ss with AVDD 3.6 V and DVDD 1.08 V the shifter's PMOS pull-ups are
@@ -202,7 +203,10 @@ model, the flow and the datasheet.
        the transistors at 0.02 LSB or less. A planted fault in the fit must
        fail the DNL one.
      - Rows ``model_inl_agreement`` and ``model_dnl_agreement`` of the
-       ``model`` bench, and the ``[[fault]]`` model_fit on the DNL row.
+       ``model`` bench. The ``[[fault]]`` model_fit fails
+       ``model_group_error`` of the ``fit`` bench (finding 42), and on the
+       model bench it still fails the DNL row (0.040 and 0.083 LSB at tt,
+       samples 1 and 2, a run outside CI).
      - yes
    * - 18
      - Mismatch is drawn per instance in netlist order, so a
@@ -455,3 +459,97 @@ assembly.
        it, and reads 1.76 Mohm against 3025 Mohm
        (doc/failures/cascode_switches_triode_fault.rst).
      - yes
+
+CI budget, macro assembly and datasheet statistics
+--------------------------------------------------
+
+The six drawn blocks were reviewed as netlists, configurations and failure
+notes beside the clean-clone record of e767a97, with the plan for the CI
+budget, the assembled macro and the datasheet's statistics. Findings 42 and
+43 concern the CI budget and are closed by the runs named below. Findings
+41 and 44 to 47 belong to the macro's assembly and the datasheet's margins,
+which follow, and are covered there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 22 6
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Exists
+   * - 41
+     - The inter-block wire loads written as the kit's cparasitic into the
+       analog top, the schematic that LVS reads, fail the macro's LVS as
+       ideal elements.
+     - serious
+     - The LVS schematic holds no loads. A script writes a copy of the
+       analog top with the loads from the macro's extraction for the
+       benches, and a test checks that the copy differs only by its
+       cparasitic lines.
+     - ``signoff run`` of the macro configuration and the copy's test.
+       Belongs to the macro work.
+     - no
+   * - 42
+     - The model-fit fault moved to a short bench would still run five
+       transistor staircases if only the staircase's agreement rows could
+       catch it, and the fault phase lasts as long as its longest fault.
+     - major
+     - The ``fit`` bench characterises the transistors without the
+       staircase and prints the largest difference between each group's
+       current in the compiled model and its characterised current.
+     - Rows ``model_fullscale`` and ``model_group_error`` (at most
+       0.005 LSB) of the ``fit`` bench at tt, 5 samples. The faults
+       bias_reference and model_fit aim at them. Fault times in the
+       README's CPU table.
+     - yes
+   * - 43
+     - 30 minutes on 8 cores needs the linearity sweep about 1.4 times
+       faster, and the run alone on the drawn blocks was never timed.
+     - major
+     - Profile one run alone first, and judge each speed-up on the largest
+       pad-current difference over all 256 codes and on a hold's last
+       point being settled.
+     - Profile, attempts and agreement tables in
+       doc/failures/linearity_sweep.rst; the README's CPU table of the
+       clean-clone run.
+     - yes
+   * - 44
+     - Shrinking the primary PMOS diode to the 4 kV IMAX count raises
+       PAD - AVDD at 1.33 A past the pad block's 3.0 V row, because its
+       width is set by its drain series resistance.
+     - major
+     - Any shrink is bounded by the TLP row (about 1,150 to 1,500 fingers
+       at least), and the NMOS stays.
+     - Row ``tlp_pad_1p33a`` and the matrix rows at 2 kV. Belongs to the
+       datasheet's margins.
+     - no
+   * - 45
+     - A coupling from VBP to a SW, SWB or SEL line written as a capacitor
+       to AVSS loses the neighbour's swing, and about 7 fF from one SW line
+       kicks VBP past what the filter recovers in the settling time.
+     - major
+     - Couplings are written between the two nets, VBP and VBC run with
+       AVDD shields, and the settling bench prints VBP's largest
+       excursion.
+     - ``settling`` on the loaded analog top. Belongs to the macro work.
+     - no
+   * - 46
+     - The plan gave the pad network's 3.9 pF 17 ns of the settling time,
+       where 6.23 times 1 kohm times 3.9 pF is 24 ns.
+     - minor
+     - The plan's settling budget is corrected to 62 + 24 + 5 ns.
+     - ``settling`` prints the time (91.8 ns worst). The margin study
+       belongs to the datasheet's margins.
+     - no
+   * - 47
+     - One AVSS port for the analog top drops the 0.079 ohm between the
+       clamp's return and the pad NMOS's return, so PAD under PAD- to AVDD
+       reads 0.10 to 0.21 V optimistic.
+     - minor
+     - AVSS_PD and AVSS_CL stay ports of the analog top, and only the
+       macro's LVS schematic joins them.
+     - ``matrix`` bench and the macro's LVS. Belongs to the macro work.
+     - no

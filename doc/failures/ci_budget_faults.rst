@@ -35,35 +35,27 @@ Attempts
    (doc/failures/linearity_sweep.rst).
 
    The two faults then moved off the model bench. The ``fit`` bench
-   (measure/posts/fit.py) characterises the transistors at the held points
-   alone, without the staircase of 256 settled codes: code 0 at three held
-   pad voltages, each group alone at two, code 255 into the load and the AC
-   point at code 128, each a DC solution at reltol 1e-6 (the AC point at
-   1e-4, as before). Every DC analysis starts from all nodes at zero: Newton
-   fails on its first iteration, since IREF sees only gates, and dynamic gmin
-   stepping finds the point, as it does where a group step of the sweep
-   fails from the point before (13 and 12 passes in the two runs at tt, 15
-   in the spectrum bench's runs at ss and ff). ngspice's last fallback,
-   a transient operating point, is switched off (``optran 1 1 1 0 10u 0``),
-   so a point that no stepping reaches ends the run, and every point's
-   twelve pairs of switch gates must sit within 10 % of AVDD of the rails
-   that its lines ask for. The fit is that of the model bench: the same
-   group currents, conductances, leakage, R_s and capacitances to the last
-   digit at tt, sample 1, and a reference within 0.2 ppm. The compiled model
-   then runs at the same group points and at code 255. model_fullscale moved
-   to ``fit.fullscale_ma``, the model-fit fault moved from
-   model_dnl_agreement to the new row model_group_error
-   (``fit.group_error_lsb``, at most 0.005 LSB of 3.922 uA), and the
-   spectrum bench takes the same short characterisation. The model bench
-   keeps its staircase and its rows. One fit run at tt took 30 s and 33 s
-   (samples 1 and 2 of ``taskset -c 6,7 signoff sim signoff/jundac.toml fit
-   --corner tt --samples 2 --out /tmp/fitw_time_fit -j 1`` on commit 9fa9989,
-   one run at a time, with the machine's load average near 7 from other
-   work), against 215 s and 203 s for the model bench of commit 60ef919 (the
-   same command with ``model``, in a checkout of 60ef919). Figures are from
-   the model fitted to the extracted blocks' transistors. On that commit the
-   fault on the model fit gave model_group_error 0.025 to 0.041 LSB at all
-   five samples (0.12e-6 to 0.16e-6 LSB without it), and the bias reference
-   fault gave model_fullscale 1.141 and 1.142 mA at samples 1 and 2. No
-   clean-clone run has been made with the fit bench, so ``ci_budget`` stays
-   in signoff/pending.
+   (measure/posts/fit.py) characterises the transistors at held points
+   alone: code 0 at three pad voltages, each group alone at two, code 255
+   into the load and the AC point at code 128, each a DC solution at reltol
+   1e-6 (the AC point at 1e-4). Each DC analysis starts from all nodes at
+   zero and dynamic gmin stepping finds the point (12 to 15 passes a run).
+   ngspice's last fallback, a transient operating point that leaves the
+   latches wherever it stopped, is switched off (``optran 1 1 1 0 10u 0``),
+   and every point's twelve pairs of switch gates must sit within 10 % of
+   AVDD of the rails that its lines ask for. The fit equals the model
+   bench's to the last digit at tt, sample 1. The compiled model then runs
+   at the same group points and at code 255, model_fullscale reads
+   ``fit.fullscale_ma``, and the model-fit fault aims at the new row
+   model_group_error (``fit.group_error_lsb``, at most 0.005 LSB of
+   3.922 uA). The spectrum bench takes the same characterisation, and the
+   model bench keeps its staircase and its rows.
+
+   ``taskset -c 6,7 signoff sim signoff/jundac.toml fit --corner tt
+   --samples 2 -j 1`` on commit 9fa9989 took 30 s and 33 s a run, against
+   215 s and 203 s for the model bench of commit 60ef919 under the same
+   command, both with the machine's load average near 7. With the fault on
+   the fit, model_group_error read 0.025 to 0.041 LSB at the five samples
+   (0.12e-6 to 0.16e-6 LSB without it), and with the bias reference fault
+   model_fullscale read 1.141 and 1.142 mA at samples 1 and 2. These
+   figures come from the model fitted to the extracted blocks' transistors.

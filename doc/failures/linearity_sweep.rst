@@ -140,16 +140,7 @@ A flip that Newton could not follow
    within 0.00006 LSB of the DC sweep. The runs took 124 s each with three
    at once.
 
-Open
-   With the two-vertex ramp one run alone at ss, sample 1, took 71 s (about
-   20,200 transient iterations), and two at once 68 s and 71 s. With the
-   ramp in eight segments a run took 135 s with eight at once in the
-   clean-clone CI run of commit 46adb8b, against 98 s with eight at once for
-   the two-vertex ramp. A run alone with the eight-segment ramp was not
-   timed. Either way the 30 s budget is missed, and the miss stays in
-   signoff/pending.
-
-Attempts at the budget
+Earlier attempts at the budget
    Each on the first 32 codes at ss, sample 1, unless stated.
 
    1. A 10 ns ramp with 500 ns holds: 57 iterations a code against 71 with
@@ -175,3 +166,82 @@ Attempts at the budget
    during each flip with the lines scaled to it (19 passes). Sub-steps cannot
    pass the latch's fold, and lifting DVDD leaves both switches of the group
    off, the state that diverges.
+
+
+Profile on the six extracted blocks
+   One run alone at ss, sample 1, with the ramp in eight segments (commit
+   60ef919, ngspice's ``rusage all`` added to the run's own deck, nothing else
+   running) took 164.9 s. It needed 44,555 transient iterations on 13,014
+   time points, or 51 points and 174 iterations a code, at 3.66 ms an
+   iteration, of which 3.06 ms is device load, 0.27 ms factoring and 0.07 ms
+   solving. The time step of every code follows the same pattern:
+
+   ============================ ======== =========================================
+   Part of a code               Points   Steps
+   ============================ ======== =========================================
+   ramp, eight segments         34       about four a vertex, 0.025 to 0.1 ns
+   hold                         17       doubling from 0.02 ns to 474 ns
+   ============================ ======== =========================================
+
+   With the staircase frozen (every vertex kept, no line moving) each point
+   took exactly two iterations (1,344 on 673 points over 40 codes), so the
+   quiet points of a code cost about 100 iterations and the flip about 70
+   more. At ss the pad current starts to move 2.0 ns after the ramp starts
+   and at ff 1.6 ns, so the latch and the switches turn over the ramp's last
+   half and the first steps of the hold. VBP moves by at most 0.1 mV during a
+   32-unit flip. Device load dominates, and the count of devices is the
+   extraction's, so the time points a code are what the bench can change.
+
+Fewer ramp vertices
+   Each vertex of the ramp is a breakpoint after which the step restarts at a
+   tenth of the segment and doubles, so each costs about four points whatever
+   its length. The ramp now keeps two inner vertices, at half and three
+   quarters of its 2 ns edge. The attempts below were each timed on ss,
+   sample 1, alone (pinned to one core, nothing else running) and with eight
+   at once (eight runs on eight cores), on the run headers of
+   ``signoff sim signoff/jundac.toml linearity --corner ss --samples 2`` and
+   its ff twin. The difference is the largest pad-current difference over
+   all 256 codes against the eight-segment sweep of the same header, at ss
+   and ff, samples 1 and 2.
+
+   ============================= ========== ====== ======= ======== ===============
+   Inner vertices                Iterations Points Alone   Eight    Difference
+   ============================= ========== ====== ======= ======== ===============
+   seven (eight segments)        44,555     13,014 164.9 s 163 s    reference
+   none                          17,970     4,344  61.2 s  66.4 s   ff stops
+   0.5                           23,516     5,619  90.2 s  84.7 s   1.5e-6 LSB
+   0.5 and 0.75 (kept)           26,452     6,894  85.2 s  89.9 s   1.1e-6 LSB
+   ============================= ========== ====== ======= ======== ===============
+
+   The eight-at-once figure of the eight segments is that of the clean-clone
+   CI run of e767a97. Without inner vertices both ff samples stopped with
+   "Timestep too small", at 76.0006 us and 104.001 us, in steps of 0.8 ns
+   through the flip. With one vertex at the middle, 59 of the 60 runs of
+   ``signoff sim signoff/jundac.toml linearity --samples 20 -j 6`` passed,
+   and ss, sample 15 stopped at 100.002 us, on the first step after a ramp
+   whose last segment had taken 0.44 ns steps. With vertices at half and
+   three quarters all 60 runs passed, and every sample's DNL and INL equals
+   the eight-segment run's to the printed digits (worst DNL 0.091089 LSB at
+   ss, sample 2, worst INL 0.090128 LSB at ss, sample 18). On 80 codes at
+   ff, sample 1, three inner vertices at 0.35 and 0.7 of the edge and three at
+   0.25, 0.5 and 0.75 took 8,063 and 9,461 iterations against 6,598 for the
+   middle alone and 13,930 for eight segments.
+
+   A last point of each hold that is settled does not move when the hold
+   grows. With 2 us holds in place of 1 us, and the ramp kept, the pad
+   currents moved by at most 0.00016 LSB at ss, sample 1 (code 240) and at
+   ff, sample 1 (code 176), and by the same with the middle vertex alone.
+   The longer hold adds about 1 us of backward-Euler steps, which leave at
+   most 22 % of any VBP recovery still open, so what was open at 1 us is at
+   most about 1.3 times these figures, under 0.0003 LSB.
+
+   ``reltol=1e-3`` on the one-vertex ramp saved 5.7 % of the iterations at ss
+   and 2.1 % at ff on 80 codes, and was not kept.
+
+Open
+   One run alone takes 85 s, against the 30 s budget, which stays in
+   signoff/pending. Device load is 84 % of the time, every point needs at
+   least two iterations, and the hold's doubling from a tenth of the last
+   segment to 1 us needs about 15 points, so a code costs at least about 30
+   iterations, or 28 s a run, before any flip is followed.
+

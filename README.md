@@ -119,7 +119,7 @@ causes.
 The planted faults of the DAC's configuration are the decoder comparing
 with greater-or-equal (logic bench), the bias reference with seven units
 (model_fullscale), the model fit with ideal group weights
-(model_dnl_agreement), and the IREF switch of the power-down path with its
+(model_group_error), both on the short fit bench, and the IREF switch of the power-down path with its
 gate tied to AVSS (standby_ua). The two bias faults are drawn in the
 schematic and the layout alike, so LVS still matches, and their build draws
 and extracts the mirror again (`make extract-bias_mirror`). The blocks'
