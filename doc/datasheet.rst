@@ -81,7 +81,7 @@ Electrical characteristics
 --------------------------
 
 Every figure below comes from one run of ``signoff run
-signoff/jundac.toml`` on commit b03303b (8 jobs on 8 cores, logs in
+signoff/jundac.toml`` on commit e2538d6 (8 jobs on 8 cores, logs in
 build/signoff/jundac), generated into ``datasheet_figures.rst`` by ``make
 datasheet``. CI runs the same
 configuration and fails when ``make datasheet-check`` finds that its figures

@@ -4,11 +4,13 @@ from pathlib import Path
 
 from .errors import MeasurementError
 
-COMMAND_FILE = "run.log.cmd"
+# a deck's run records its command in run.log.cmd, a command bench's in
+# command.log.cmd
+COMMAND_FILES = ("run.log.cmd", "command.log.cmd")
 
 
 def run_folders(base):
-    folders = sorted(path.parent for path in Path(base).rglob(COMMAND_FILE))
+    folders = sorted({path.parent for name in COMMAND_FILES for path in Path(base).rglob(name)})
     if not folders:
         raise MeasurementError(f"{base}: no run folders")
     return folders
@@ -42,15 +44,23 @@ def bench_table(out):
 
 
 def fault_table(out):
-    """Runs and wall time of each fault, first file of its runs to the last."""
+    """Bench runs and wall time of each fault, from its patch to its last file.
+
+    A fault's folder holds its patch and its own signoff run, and that run's
+    bench runs lie under run/spec; a fault that fails LVS has no bench runs.
+    """
     base = Path(out) / "faults"
     if not base.is_dir():
         return []
     rows = []
     for fault in sorted(path for path in base.iterdir() if path.is_dir()):
-        spans = [file_times(folder) for folder in run_folders(fault)]
+        if not (fault / COMMAND_FILES[0]).is_file():
+            raise MeasurementError(f"{fault}: no signoff run")
+        spec = fault / "run" / "spec"
+        runs = run_folders(spec) if spec.exists() else []
+        spans = [file_times(folder) for folder in [fault] + runs]
         wall = max(last for _, last in spans) - min(first for first, _ in spans)
-        rows.append((fault.name, len(spans), wall))
+        rows.append((fault.name, len(runs), wall))
     return sorted(rows, key=lambda row: (-row[2], row[0]))
 
 

@@ -8,9 +8,9 @@ from measure.errors import MeasurementError
 START = 1_800_000_000
 
 
-def make_run(folder, first, last):
+def make_run(folder, first, last, command="run.log.cmd"):
     folder.mkdir(parents=True)
-    for name, moment in (("run.log.cmd", first), ("run.sp", first), ("run.log", last)):
+    for name, moment in ((command, first), ("run.sp", first), ("run.log", last)):
         path = folder / name
         path.write_text("x")
         os.utime(path, (START + moment, START + moment))
@@ -30,11 +30,39 @@ def test_longest_bench_first_in_both_orders(tmp_path, short, long):
     assert [row[0] for row in cputime.bench_table(tmp_path)] == [long, short]
 
 
-def test_fault_wall_time_spans_its_runs(tmp_path):
+def test_command_bench_runs_count(tmp_path):
+    make_run(tmp_path / "spec/fit/tt_sample_1", 0, 30, command="command.log.cmd")
+    make_run(tmp_path / "spec/fit/tt_sample_2", 0, 33, command="command.log.cmd")
+    assert cputime.bench_table(tmp_path) == [("fit", 2, pytest.approx(63))]
+
+
+def test_fault_wall_time_spans_its_patch_and_runs(tmp_path):
     make_run(tmp_path / "spec/fit/tt", 0, 1)
-    make_run(tmp_path / "faults/model_fit/spec/fit/tt_sample_1", 0, 10)
-    make_run(tmp_path / "faults/model_fit/spec/fit/tt_sample_2", 5, 25)
-    assert cputime.fault_table(tmp_path) == [("model_fit", 2, pytest.approx(25))]
+    make_run(tmp_path / "faults/model_fit", 0, 40)
+    make_run(tmp_path / "faults/model_fit/run/spec/fit/tt_sample_1", 3, 10, command="command.log.cmd")
+    make_run(tmp_path / "faults/model_fit/run/spec/fit/tt_sample_2", 5, 25, command="command.log.cmd")
+    assert cputime.fault_table(tmp_path) == [("model_fit", 2, pytest.approx(40))]
+
+
+def test_layout_fault_has_no_bench_runs(tmp_path):
+    make_run(tmp_path / "spec/array_weights/tt", 0, 1)
+    make_run(tmp_path / "faults/array_strap", 0, 6)
+    assert cputime.fault_table(tmp_path) == [("array_strap", 0, pytest.approx(6))]
+
+
+def test_fault_with_an_empty_bench_folder_fails(tmp_path):
+    make_run(tmp_path / "spec/fit/tt", 0, 1)
+    make_run(tmp_path / "faults/model_fit", 0, 40)
+    (tmp_path / "faults/model_fit/run/spec/fit").mkdir(parents=True)
+    with pytest.raises(MeasurementError):
+        cputime.fault_table(tmp_path)
+
+
+def test_fault_without_its_signoff_run_fails(tmp_path):
+    make_run(tmp_path / "spec/fit/tt", 0, 1)
+    make_run(tmp_path / "faults/model_fit/run/spec/fit/tt_sample_1", 0, 10)
+    with pytest.raises(MeasurementError):
+        cputime.fault_table(tmp_path)
 
 
 def test_report_prints_each_bench(tmp_path):

@@ -32,8 +32,8 @@ register keeps its code, and full scale returns within 2 us of EN rising
 ## Results
 
 Figures from a whole run of `signoff run signoff/jundac.toml -j 8` on
-commit b03303b (`make signoff` on 8 cores), which ended SIGNOFF PASS (spec
-48 of 48, goals 1 of 1, faults 4 of 4), with each of the six blocks' own
+commit e2538d6 (`make signoff` on 8 cores), which ended SIGNOFF PASS (spec
+49 of 49, goals 1 of 1, faults 4 of 4), with each of the six blocks' own
 configurations SIGNOFF PASS in the same run. Conditions are
 ss at 3.0 V and -40 C and ff at 3.6 V and 85 C unless the row sets its own
 condition, and tt at 3.3 V, DVDD 1.2 V, 27 C. Every DAC bench simulates all
@@ -89,7 +89,8 @@ Rows of the project's own, worst over tt, ss and ff in the same run:
 | sequencing_powerdown_pad | at most 0.39 uA | 0.111 uA (ff) | sequencing, the same with EN low throughout |
 | model_inl_agreement | at most 0.02 LSB | 0.0001 LSB (tt, sample 3) | model, INL of the model against the transistors of the same sample |
 | model_dnl_agreement | at most 0.02 LSB | 0.0001 LSB (tt, sample 3) | model, DNL of the model against the transistors of the same sample |
-| model_fullscale | 0.98 to 1.02 mA | 0.9968 to 1.0028 mA (tt, 5 samples) | model, full scale of the fitted model |
+| model_fullscale | 0.98 to 1.02 mA | 0.9968 to 1.0028 mA (tt, 5 samples) | fit, full scale of the fitted model |
+| model_group_error | at most 0.005 LSB | 0.00000016 LSB (tt, sample 4) | fit, largest difference between a group's current in the compiled model and its characterised current |
 | model_powerdown, model_dvdd_off | at most 0.1 uA | 0.00003 uA (tt, 5 samples) | model, PAD current of the model against the transistors with EN low and with DVDD at 0 (0.367 nA each) |
 | gate_failures | 0 | 0 | flow, self-checking testbench on the routed netlist in Icarus |
 | logic_power (stretch, recorded only) | none | 86.0 uW | flow, routed logic at 50 MHz, the larger of the slow and fast corners |
@@ -119,8 +120,8 @@ causes.
 The planted faults of the DAC's configuration are the decoder comparing
 with greater-or-equal (logic bench), the bias reference with seven units
 (model_fullscale), the model fit with ideal group weights
-(model_group_error), both on the short fit bench, and the IREF switch of the power-down path with its
-gate tied to AVSS (standby_ua). The two bias faults are drawn in the
+(model_group_error), both on the short fit bench, and the IREF switch of
+the power-down path with its gate tied to AVSS (standby_ua). The two bias faults are drawn in the
 schematic and the layout alike, so LVS still matches, and their build draws
 and extracts the mirror again (`make extract-bias_mirror`). The blocks'
 configurations carry their own: a unit strapped to its neighbour's group
@@ -227,7 +228,7 @@ devices of the schematic. The unit array alone stays one device a unit.
 | dvdd_detector | 102.7 um by 8.0 um | (none of its own; sequencing_powerdown_pad in the DAC) | | |
 
 The figures are those of the configurations' runs in `make signoff` on
-commit b03303b. The replica row places one array unit on VBP under a cascode
+commit e2538d6. The replica row places one array unit on VBP under a cascode
 on VBC with its drain at 1.15 V, and takes V_DSsat from the PSP model's own
 vdss output. The output-resistance row feeds group 0 from 32 kit unit
 devices on a VBP from a diode-connected reference, never from ideal current
