@@ -59,3 +59,14 @@ Attempts
    (0.12e-6 to 0.16e-6 LSB without it), and with the bias reference fault
    model_fullscale read 1.141 and 1.142 mA at samples 1 and 2. These
    figures come from the model fitted to the extracted blocks' transistors.
+
+Fix
+   The clean-clone ``.ci/run`` of commit 56b3689 (8 cores, empty HOME) took
+   22.6 minutes (1,358 s) and 153 CPU-minutes, within the specification's
+   30 minutes. The spec took 1,144 s and the faults 94 s: iref_switch 93 s,
+   model_fit 73 s, bias_reference 66 s and decoder_ge 11 s, each on two
+   cores. Both fit-bench faults failed their rows at all five samples
+   (model_group_error 0.025 to 0.041 LSB; model_fullscale 1.141 to
+   1.145 mA). Eight linearity runs at once took 95 s each, against 163 s at
+   e767a97, with the ramp of doc/failures/linearity_sweep.rst. The README
+   gives each bench's time from this run.

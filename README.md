@@ -146,53 +146,57 @@ bias is driven from IREF), so no stability or start-up row applies.
 
 ### CPU time
 
-Times of the clean-clone `.ci/run` of commit e767a97 (8 cores, empty HOME),
-which took 40.5 minutes and 263 CPU-minutes in all, with every DAC bench on
-six extracted blocks. `signoff run signoff/jundac.toml -j 8` took 1,753 s of
-spec and 550 s of faults, and the six block configurations ran beside it on
-one more job (`make signoff`). Each run's time is read from its folder in
-build/signoff/jundac/spec or build/signoff/jundac/faults (the first file of
-the run to the last).
+Times of the clean-clone `.ci/run` of commit 56b3689 (8 cores, empty HOME),
+which took 22.6 minutes (1,358 s) and 153 CPU-minutes in all, with every DAC
+bench on six extracted blocks. `signoff run signoff/jundac.toml -j 8` took
+1,144 s of spec and 94 s of faults, and the six block configurations ran
+beside it on one more job (`make signoff`). Each run's time is read from its
+folder in build/signoff/NAME/spec or build/signoff/NAME/faults, the first
+file of the run to the last, and CI prints these tables (`make cputime`).
 
 | Bench | Runs | Summed run time, eight at once (s) |
 |---|---|---|
-| linearity | 60 | 9,773 |
-| model | 5 | 964 |
-| matrix | 36 | 592 |
-| hbm | 12 | 529 |
-| function | 3 | 520 |
-| spectrum | 3 | 509 |
-| powerdown | 9 | 312 |
-| settling | 3 | 164 |
-| sequencing | 6 | 136 |
-| leakage | 3 | 102 |
-| power | 1 | 45 |
-| level_shifter, clamp_idle, clamp_powerup, bias_filter, flow, logic | 17 | 19 |
+| linearity | 60 | 5,698 |
+| model | 5 | 603 |
+| matrix | 36 | 570 |
+| function | 3 | 515 |
+| hbm | 12 | 480 |
+| powerdown | 9 | 296 |
+| settling | 3 | 193 |
+| sequencing | 6 | 123 |
+| leakage | 3 | 118 |
+| fit | 5 | 104 |
+| spectrum | 3 | 69 |
+| power | 1 | 57 |
+| level_shifter, clamp_idle, clamp_powerup, bias_filter, flow, logic | 17 | 11 |
 
-| Fault (two cores each) | Runs | Wall time (s) |
+| Fault (two cores each) | Bench runs | Wall time (s) |
 |---|---|---|
-| bias_reference (model bench) | 5 | 547 |
-| model_fit (model bench) | 5 | 548 |
-| iref_switch (powerdown bench) | 6 | 118 |
-| decoder_ge (logic) | 1 | 12 |
+| iref_switch (powerdown bench) | 6 | 93 |
+| model_fit (fit bench) | 5 | 73 |
+| bias_reference (fit bench) | 5 | 66 |
+| decoder_ge (logic) | 1 | 11 |
 
 | Block configuration (one job, beside the DAC's run) | Spec (s) | Fault (s) |
 |---|---|---|
-| unit_array | 67 | 6 |
-| bias_mirror | 18 | 6 |
-| cascode_switches | 6 | 8 |
-| level_shifter | 21 | 11 |
-| pad_network | 57 | none |
-| esd_clamp | 59 | 34 |
+| unit_array | 52 | 7 |
+| bias_mirror | 17 | 6 |
+| cascode_switches | 19 | 7 |
+| level_shifter | 19 | 10 |
+| pad_network | 55 | none |
+| esd_clamp | 57 | 31 |
 
-The shifter's planted fault now runs in the shifter's own configuration, so
-the DAC's four faults get two cores each and its faults took 550 s against
-914 s. The run meets the 42-minute budget and misses the 40-minute budget of
-the power-down step by 0.5 minutes (signoff/pending, `ci_budget`). Eight
-linearity runs at once slow each other by about 1.4, so on a 2-core machine
-the 263 CPU-minutes would shrink to about 190 and `.ci/run` is expected to
-take about 95 minutes; this was estimated, not run. The linearity run's own
-budget of 30 s is still missed (signoff/pending).
+Against the clean-clone run of commit e767a97 (40.5 minutes, 263
+CPU-minutes), the linearity runs fell from 163 s to 95 s each with eight at
+once, since their ramps keep two inner vertices in place of seven
+(doc/failures/linearity_sweep.rst), and the faults from 550 s to 94 s, since
+the two model faults run on the fit bench in place of the model bench's
+staircase (doc/failures/ci_budget_faults.rst). On a 2-core machine the
+153 CPU-minutes would take about 77 minutes at two jobs at once. This is an
+estimate, not a run: it assumes no speed-up from running two at once in
+place of eight, where two linearity runs at ss on 2 cores took 135 and
+137 s against 163 s with eight at once on 8 cores at commit 60ef919. The
+linearity run's own budget of 30 s is still missed (signoff/pending).
 
 ## Bias mirror, cascode switches and level shifters
 
