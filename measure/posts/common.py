@@ -3,6 +3,7 @@ import os
 import sys
 from pathlib import Path
 
+from .. import dacmodel
 from ..errors import MeasurementError
 from ..raw import read_raw
 
@@ -20,6 +21,20 @@ def environment_number(name):
         return float(text)
     except ValueError:
         raise MeasurementError(f"{name} is '{text}', not a number") from None
+
+
+def run_model_bench(root, folder, bench, title, includes, parameters=""):
+    """Compile the Verilog-A model into folder and run benches/BENCH.sp on it at the corner's supplies.
+
+    The deck and its log take the bench's name; parameters are more .param or
+    .csparam lines for its body.
+    """
+    root, folder = Path(root), Path(folder)
+    dacmodel.compile_model(root, folder)
+    supplies = f".param vdd={environment('SIGNOFF_VDD')} dvdd={environment('SIGNOFF_DVDD')}\n"
+    deck = folder / f"{bench}.sp"
+    deck.write_text(dacmodel.deck_text(title, includes, supplies + parameters + (root / f"benches/{bench}.sp").read_text()))
+    dacmodel.run_ngspice(deck, folder / f"{bench}.log")
 
 
 def run_plot(filename):

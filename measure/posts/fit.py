@@ -4,21 +4,17 @@ from pathlib import Path
 
 from .. import dacmodel
 from ..raw import read_raw
-from .common import environment, report
+from .common import environment, report, run_model_bench
 
 ROOT = Path(__file__).resolve().parents[2]
 
 
 def model_points(folder, fit):
     """The compiled model with the fitted card at the transistors' held group points and at code 255."""
-    dacmodel.compile_model(ROOT, folder)
     card = folder / "fit_card.spice"
     card.write_text(fit.card(dacmodel.MODEL_NAME))
-    supplies = f".param vdd={environment('SIGNOFF_VDD')} dvdd={environment('SIGNOFF_DVDD')}\n"
-    body = supplies + (ROOT / "benches/fit_model.sp").read_text()
-    deck = folder / "fit_model.sp"
-    deck.write_text(dacmodel.deck_text("jundac fitted model at the held points", [card, ROOT / "benches/model_lines.spice"], body))
-    dacmodel.run_ngspice(deck, folder / "fit_model.log")
+    run_model_bench(ROOT, folder, "fit_model", "jundac fitted model at the held points",
+                    [card, ROOT / "benches/model_lines.spice"])
 
     groups = read_raw(folder / "fit_model_groups.raw")
     held = {name: groups[name] for name in ("group", "force", "ipad")}

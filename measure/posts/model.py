@@ -7,7 +7,7 @@ import numpy
 from .. import dacmodel
 from ..linearity import endpoint_linearity, order_by_code
 from ..raw import read_raw
-from .common import environment, report
+from .common import environment, report, run_model_bench
 
 ROOT = Path(__file__).resolve().parents[2]
 
@@ -22,14 +22,9 @@ VARIANTS = (
 
 
 def model_sweep(folder, fit):
-    dacmodel.compile_model(ROOT, folder)
     cards = folder / "model_cards.spice"
     cards.write_text("".join(fit.card(name, **terms) for name, _, terms in VARIANTS))
-    supplies = f".param vdd={environment('SIGNOFF_VDD')} dvdd={environment('SIGNOFF_DVDD')}\n"
-    body = supplies + (ROOT / "benches/model_sweep.sp").read_text()
-    deck = folder / "model_sweep.sp"
-    deck.write_text(dacmodel.deck_text("jundac model sweep", [cards, ROOT / "benches/model_lines.spice"], body))
-    dacmodel.run_ngspice(deck, folder / "model_sweep.log")
+    run_model_bench(ROOT, folder, "model_sweep", "jundac model sweep", [cards, ROOT / "benches/model_lines.spice"])
 
     plot = read_raw(folder / "model_currents.raw")
     sweeps = {label: order_by_code(plot["code"], plot[label]) for _, label, _ in VARIANTS}

@@ -5,7 +5,7 @@ from pathlib import Path
 from .. import dacmodel
 from ..raw import read_raw
 from ..spectrum import coherent_tone, sel_sources, settled_samples, spectrum, tone_codes
-from .common import environment, report
+from .common import environment, report, run_model_bench
 
 ROOT = Path(__file__).resolve().parents[2]
 SAMPLE_RATE = 1e6
@@ -18,7 +18,6 @@ EDGE_DELAY = 0.5 / SAMPLE_RATE
 
 
 def model_record(folder, fit, tone):
-    dacmodel.compile_model(ROOT, folder)
     card = folder / "spectrum_card.spice"
     card.write_text(fit.card("jundac_fit"))
     sources = folder / "spectrum_sel.spice"
@@ -26,12 +25,7 @@ def model_record(folder, fit, tone):
     sources.write_text("\n".join(sel_sources(codes, SAMPLE_RATE, delay=EDGE_DELAY, node="ST")) + "\n")
 
     record = (LENGTH + 1) / SAMPLE_RATE
-    supplies = (f".param vdd={environment('SIGNOFF_VDD')} dvdd={environment('SIGNOFF_DVDD')}\n"
-                f".csparam record={record:.9g}\n")
-    body = supplies + (ROOT / "benches/spectrum.sp").read_text()
-    deck = folder / "spectrum.sp"
-    deck.write_text(dacmodel.deck_text("jundac model spectrum", [card, sources], body))
-    dacmodel.run_ngspice(deck, folder / "spectrum.log")
+    run_model_bench(ROOT, folder, "spectrum", "jundac model spectrum", [card, sources], f".csparam record={record:.9g}\n")
 
     plot = read_raw(folder / "spectrum.raw")
     return settled_samples(plot["time"], plot["vpad"], SAMPLE_RATE, LENGTH)
