@@ -68,5 +68,7 @@ Fix
    cores. Both fit-bench faults failed their rows at all five samples
    (model_group_error 0.025 to 0.041 LSB; model_fullscale 1.141 to
    1.145 mA). Eight linearity runs at once took 95 s each, against 163 s at
-   e767a97, with the ramp of doc/failures/linearity_sweep.rst. The README
-   gives each bench's time from this run.
+   e767a97, with the ramp of doc/failures/linearity_sweep.rst. Every DAC
+   bench of this run simulates the six extracted blocks, and the fit rows
+   compare the fitted model with them. The README gives each bench's time
+   from this run.

@@ -195,7 +195,8 @@ staircase (doc/failures/ci_budget_faults.rst). On a 2-core machine the
 153 CPU-minutes would take about 77 minutes at two jobs at once. This is an
 estimate, not a run: it assumes no speed-up from running two at once in
 place of eight, where two linearity runs at ss on 2 cores took 135 and
-137 s against 163 s with eight at once on 8 cores at commit 60ef919. The
+137 s against 163 s with eight at once on 8 cores at commit 60ef919 (six
+extracted blocks, ramps in eight segments). The
 linearity run's own budget of 30 s is still missed (signoff/pending).
 
 ## Bias mirror, cascode switches and level shifters
