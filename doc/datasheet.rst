@@ -63,6 +63,8 @@ Operating conditions
      - Range
    * - AVDD
      - 3.0 to 3.6 V
+   * - AVDD ramp from 0 V
+     - 100 us or slower
    * - DVDD
      - 1.08 to 1.32 V
    * - Junction temperature
@@ -70,12 +72,21 @@ Operating conditions
    * - Load
      - 1 kohm in parallel with 10 pF
    * - Reference
-     - 31.37 uA from the bench, so that full scale is 1 mA
+     - 31.37 uA from the bench, so that full scale is 1 mA. The wake-up
+       figures are for a sink with no capacitance on IREF. With 15 pF on
+       the pin the PAD current overshoots full scale after EN rises and
+       wakeup_peak fails, and with 25 pF or more wakeup_us fails as well
+       (doc/powerdown.rst).
 
-AVDD may come up before DVDD. The DVDD-absent detector then holds every
-switch pair at steer-to-AVSS and the bias powered down, and the pad carries
-no cell current until DVDD is up, EN is high and RST_N and a clock load a
-code. The same holds when DVDD falls while AVDD stays.
+A faster AVDD ramp can fire the clamp, because the detector cannot tell it
+from a discharge. Ramps of 1 to 5 us through 0.2 ohm and 1 nH fail, the
+clamp conducting amperes for tens of microseconds or longer (doc/esd.rst).
+
+AVDD may come up before DVDD, ramping from 0 V over 100 us or longer. The
+DVDD-absent detector then holds every switch pair at steer-to-AVSS and the
+bias powered down, and the pad carries no cell current until DVDD is up, EN
+is high and RST_N and a clock load a code. The same holds when DVDD falls
+while AVDD stays.
 
 Electrical characteristics
 --------------------------

@@ -553,3 +553,10 @@ which follow, and are covered there.
        macro's LVS schematic joins them.
      - ``matrix`` bench and the macro's LVS. Belongs to the macro work.
      - no
+   * - 48
+     - Fast AVDD ramps (1 to 5 us, 1 nH) fire the clamp for tens of
+       microseconds, and 15 pF on IREF overshoots the wake-up.
+     - major
+     - Documents state the 100 us ramp and a sink without pin capacitance.
+     - No bench covers either.
+     - no

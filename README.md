@@ -6,8 +6,8 @@ general-purpose microcontroller on IHP SG13G2. It drives 1 mA full scale
 3.6 V, with a DVDD of 1.08 to 1.32 V for its logic, over -40 to 85 C. The pin
 carries its own protection: dual diodes, a series resistor and a secondary
 pair at the pad, and an RC-triggered clamp from AVDD to AVSS that conducts
-through a discharge, holds AVDD below oxide damage, and stays off at power-up
-and in operation. No part of the DAC is trimmed.
+through a discharge, holds AVDD below oxide damage, and stays off on an AVDD
+ramp of 100 us or slower and in operation. No part of the DAC is trimmed.
 
 ```
  D[7:0], CLK, RST_N, EN   DVDD domain                     AVDD domain
@@ -26,8 +26,10 @@ EN low powers the DAC down without a clock edge: the logic forces every
 switch line low and a thirteenth level shifter cuts the IREF pin from the
 mirror, shunts it to AVSS and pulls VBP to AVDD. A DVDD-absent detector
 shared by all thirteen shifters does the same while DVDD is missing. The
-register keeps its code, and full scale returns within 2 us of EN rising
-(doc/powerdown.rst).
+register keeps its code, and full scale returns within 2.3 us of EN rising
+when the reference sink puts no capacitance on IREF. A sink with 15 pF on
+the pin makes the PAD current overshoot full scale as EN rises, and one with
+25 pF or more also delays the wake-up past 3 us (doc/powerdown.rst).
 
 ## Results
 
@@ -85,8 +87,8 @@ Rows of the project's own, worst over tt, ss and ff in the same run:
 | matrix_tester_current, _rise, _decay, _step, matrix_charge, matrix_record | as the hbm rows, rise 2.0 to 2.1 ns | 0.642 A/kV, 2.056 to 2.056 ns, 151.2 to 151.5 ns, 0.016 ns, 0.997, 3.2 us | matrix, fast-edge tester, in magnitude |
 | shifter_overlap | 0 ns | 0 ns | level_shifter, extracted shifter, AVDD 3.6 V, -40 C and 85 C |
 | shifter_pulldown_margin | at least 1.5 | 3.42 (ss, -40 C) | level_shifter, AVDD 3.6 V |
-| sequencing_pad | at most 0.39 uA | 0.111 uA (ff) | sequencing, AVDD ramped with DVDD at 0, then DVDD with RST_N low, EN high |
-| sequencing_powerdown_pad | at most 0.39 uA | 0.111 uA (ff) | sequencing, the same with EN low throughout |
+| sequencing_pad | at most 0.39 uA | 0.111 uA (ff) | sequencing, AVDD ramped from 0 V over 100 us with DVDD at 0, then DVDD with RST_N low, EN high |
+| sequencing_powerdown_pad | at most 0.39 uA | 0.111 uA (ff) | sequencing, the same 100 us AVDD ramp with EN low throughout |
 | model_inl_agreement | at most 0.02 LSB | 0.0001 LSB (tt, sample 3) | model, INL of the model against the transistors of the same sample |
 | model_dnl_agreement | at most 0.02 LSB | 0.0001 LSB (tt, sample 3) | model, DNL of the model against the transistors of the same sample |
 | model_fullscale | 0.98 to 1.02 mA | 0.9968 to 1.0028 mA (tt, 5 samples) | fit, full scale of the fitted model |
@@ -97,8 +99,8 @@ Rows of the project's own, worst over tt, ss and ff in the same run:
 | bias_filter_tau (stretch, recorded only) | none | 280 ns at tt, 259 to 300 ns | bias_filter, VBP against a small-signal reference current, through the IREF switch |
 | standby_ua | at most 1.5 uA | 0.60 uA (ff, EN low); 0.120 uA (ff, DVDD at 0) | powerdown, AVDD plus DVDD current 13 us after EN falls, code 255 loaded, IREF sink connected, 3.6 V, 85 C |
 | powerdown_pad_ua | at most 0.39 uA | 0.026 uA (ff) | powerdown, PAD current with EN low or DVDD at 0, 3.6 V, 85 C |
-| wakeup_us | at most 3 us | 2.14 us at tt, 2.05 to 2.22 us | powerdown, EN rising at code 255 to within 0.5 LSB |
-| wakeup_peak | at most 1.002 | 1.00003 | powerdown, largest PAD current after EN rises, over full scale |
+| wakeup_us | at most 3 us | 2.14 us at tt, 2.05 to 2.22 us | powerdown, EN rising at code 255 to within 0.5 LSB, IREF sink with no capacitance on the pin (25 pF or more fails) |
+| wakeup_peak | at most 1.002 | 1.00003 | powerdown, largest PAD current after EN rises, over full scale, IREF sink with no capacitance on the pin (15 pF or more fails) |
 | powerdown_entry_us | at most 1 us | 0.090 to 0.092 us | powerdown, EN falling at full scale to below 0.5 LSB |
 | powerdown_entry_peak | at most 1.002 | 1.0008 (ff) | powerdown, largest PAD current after EN falls, over full scale |
 | array_weights | at most 0.15 LSB | 0.061 LSB (tt, sample 2) | array_weights in `signoff/unit_array.toml`, extracted array |
