@@ -143,8 +143,8 @@ of the clamp_powerup and sequencing benches. A faster ramp looks like a
 discharge to the detector and fires the clamp. Ramps of 1 to 5 us through
 0.2 ohm and 1 nH fail, because AVDD rings through the inductance and each
 ring trips the chain again, and the clamp conducts amperes for tens of
-microseconds or longer. These ramps were simulated on the extracted clamp
-with the decoupling capacitor outside the benches, and no row covers them.
+microseconds or longer. These ramps were simulated outside the benches, on
+the extracted clamp with the decoupling capacitor, and no row covers them.
 
 The discharge figures come from compact models without snapback or
 self-heating. The RC and trip-point figures of this section come from plain

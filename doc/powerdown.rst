@@ -80,16 +80,15 @@ current is 0.5 LSB away from its value 3 to 4 us after the edge, and
 wakeup_peak holds the largest PAD current after the edge within half an
 LSB of full scale.
 
-These figures hold for a reference sink with no capacitance on IREF, as in
+The wake-up figures hold for a reference sink with no capacitance on IREF, as in
 the powerdown bench. In power-down the shunt holds the pin, and the sink's
 capacitance with it, at AVSS. When EN rises the series switch shares that
 charge with the gate node at AVDD and pulls VBP far below its operating
 point, so every unit turns hard on until the reference has charged the pin
 back up. With 15 pF on the pin the PAD current overshoots full scale and
-wakeup_peak fails, and with 25 pF or more wakeup_us fails as well. A pad,
-its protection and a short trace already come to about 10 pF. These sinks
-were simulated on the whole DAC with extracted blocks outside the benches,
-and no row covers them.
+wakeup_peak fails, and with 25 pF or more wakeup_us fails as well. These
+sinks were simulated outside the benches, on the whole DAC with extracted
+blocks, and no row covers them.
 
 Entry
 -----

@@ -26,8 +26,8 @@ EN low powers the DAC down without a clock edge: the logic forces every
 switch line low and a thirteenth level shifter cuts the IREF pin from the
 mirror, shunts it to AVSS and pulls VBP to AVDD. A DVDD-absent detector
 shared by all thirteen shifters does the same while DVDD is missing. The
-register keeps its code, and full scale returns within 2.3 us of EN rising
-when the reference sink puts no capacitance on IREF. A sink with 15 pF on
+register keeps its code, and full scale returns within 2.22 us of EN rising
+(wakeup_us below) when the reference sink puts no capacitance on IREF. A sink with 15 pF on
 the pin makes the PAD current overshoot full scale as EN rises, and one with
 25 pF or more also delays the wake-up past 3 us (doc/powerdown.rst).
 
